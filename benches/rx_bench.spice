@@ -1,0 +1,41 @@
+* Cobafer bench: supply, LO, RF source and IF loads around rx_top
+* Each deck sets the tone amplitudes (EMF of the 100 Ohm source), fb_en and the ramp.
+
+* supply, ramped in 20 ns
+vdd vdd 0 pwl(0 0 20n {vdd})
+vfb fb_en 0 pwl(0 0 20n {fb_level})
+
+* LO, 25% four-phase, rail to rail through 50 Ohm with 25 ps edges
+.param tlo = {1/2.4g}
+.param twidth = {tlo/4 - 25p}
+vlo0 lo0_source 0 pulse(0 {vdd} 0 25p 25p {twidth} {tlo})
+vlo90 lo90_source 0 pulse(0 {vdd} {tlo/4} 25p 25p {twidth} {tlo})
+vlo180 lo180_source 0 pulse(0 {vdd} {tlo/2} 25p 25p {twidth} {tlo})
+vlo270 lo270_source 0 pulse(0 {vdd} {3*tlo/4} 25p 25p {twidth} {tlo})
+rlo0 lo0_source lo_0 50
+rlo90 lo90_source lo_90 50
+rlo180 lo180_source lo_180 50
+rlo270 lo270_source lo_270 50
+
+* RF tones in series, one EMF
+vtone1 tone_a 0 sin(0 {a_p1} {2.4g + 1meg} {t_tone})
+vtone2 tone_b tone_a sin(0 {a_p2} {2.4g + 2meg} {t_tone})
+vtone3 tone_c tone_b sin(0 {a_m2} {2.4g - 2meg} {t_tone})
+vtone20 tone_d tone_c sin(0 {a_p20} {2.4g + 20meg} {t_tone})
+vtone50 emf tone_d sin(0 {a_p50} {2.4g + 50meg} {t_tone})
+
+* bench balun, 100 Ohm differential source
+ebalun_p source_p 0 emf 0 0.5
+ebalun_n source_n 0 emf 0 -0.5
+rsource_p source_p port_p 50
+rsource_n source_n rf_n 50
+vport port_p rf_p 0
+
+* IF loads
+rload_i if_ip if_in 10k
+rload_q if_qp if_qn 10k
+cload_ip if_ip 0 1p
+cload_in if_in 0 1p
+cload_qp if_qp 0 1p
+cload_qn if_qn 0 1p
+

@@ -1,0 +1,31 @@
+Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
+.include cells/rf_core.spice
+.include cells/tia.spice
+.include cells/hpf.spice
+.include cells/lo_buffer.spice
+.include cells/bias.spice
+.include cells/rx_top.spice
+
+* -45 dBm at fLO + 20 MHz and -35 dBm at fLO + 50 MHz
+.param fb_level = 0
+.param a_p1 = 0 a_p2 = 0 a_m2 = 0 a_p20 = 5.03m a_p50 = 15.9m
+.include $ROOT/benches/rx_bench.spice
+
+xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
+
+.save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+.tran 2p 200n 0 5p
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let vp = v(rf_p)
+let vn = v(rf_n)
+let ip = v(if_ip)
+let in = v(if_in)
+let qp = v(if_qp)
+let qn = v(if_qn)
+wrdata rx_open.txt vp vn ip in qp qn
+.endc
+.end

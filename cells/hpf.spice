@@ -1,0 +1,24 @@
+* Feedback high-pass of one I or Q pair of Cobafer
+.subckt hpf x_p x_n y_p y_n vdd vss
+
+* differential R, common mode sensed at its midpoint
+xrp x_p middle vss rppd w=1u l=5.6u b=0
+* 1.5 kOhm each side
+xrn x_n middle vss rppd w=1u l=5.6u b=0
+
+* series C into the up quad
+xcp x_p y_p cap_cmim w=44.7u l=44.7u
+* 3 pF; the up quad connects each side half the time, so the zero sits at D/(2 pi R C)
+xcn x_n y_n cap_cmim w=44.7u l=44.7u
+
+* common-mode shunt
+* Each inverter takes its gate from the midpoint, so it sinks the common-mode current
+* of its node and does not see the differential signal. The common-mode loop through
+* the up quad is positive, and this shunt keeps most of that current out of it.
+xsnp x_p middle vss vss sg13_lv_nmos w=21u l=0.3u ng=21
+* half a unit, about 7 mS
+xspp x_p middle vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
+xsnn x_n middle vss vss sg13_lv_nmos w=21u l=0.3u ng=21
+xspn x_n middle vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
+
+.ends hpf

@@ -1,0 +1,39 @@
+* RF core of Cobafer: both LNA units, the four feedback units, both quads and the last LO stage
+.subckt rf_core rf_p rf_n tia_ip tia_in tia_qp tia_qn fb_ip fb_in fb_qp fb_qn
++ x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn d0 d90 d180 d270 vgate vbias_gm en enb vdd vss
+
+* LNA
+xlna_p rf_p rfnode_p vdd vss lna_gm
+xlna_n rf_n rfnode_n vdd vss lna_gm
+
+* down quad
+xdown rfnode_p rfnode_n tia_ip tia_in tia_qp tia_qn g0 g90 g180 g270 vss mixer_quad
+
+* feedback units
+xfb_ip fb_ip x_ip vbias_gm en enb vdd vss gm_fb
+xfb_in fb_in x_in vbias_gm en enb vdd vss gm_fb
+xfb_qp fb_qp x_qp vbias_gm en enb vdd vss gm_fb
+xfb_qn fb_qn x_qn vbias_gm en enb vdd vss gm_fb
+
+* up quad
+* Each IF pair is swapped, because the TIA and the feedback unit both invert and the
+* differential loop must be negative.
+xup rfnode_p rfnode_n y_in y_ip y_qn y_qp g0 g90 g180 g270 vss mixer_quad
+
+* last LO stage
+xlo d0 d90 d180 d270 g0 g90 g180 g270 vgate vdd vss lo_driver
+
+* estimated wire loads, until the core is drawn
+xwrp rfnode_p vss cparasitic c=40f
+xwrn rfnode_n vss cparasitic c=40f
+* 20 fF of wire and 20 fF of MIM bottom plate on each RF node
+xwg0 g0 vss cparasitic c=30f
+xwg90 g90 vss cparasitic c=30f
+xwg180 g180 vss cparasitic c=30f
+xwg270 g270 vss cparasitic c=30f
+xwxip x_ip vss cparasitic c=10f
+xwxin x_in vss cparasitic c=10f
+xwxqp x_qp vss cparasitic c=10f
+xwxqn x_qn vss cparasitic c=10f
+
+.ends rf_core

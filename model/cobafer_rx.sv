@@ -1,0 +1,129 @@
+// Real-number model of the Cobafer receiver. The loop equations follow sections IV-A and IV-B
+// of the active feedback receiver paper: a forward transconductor into a current-commutating
+// quad and TIA, and a feedback transconductor whose current the HPF passes back through the
+// up quad onto the RF node. Block parameters come from a file of "name value" lines, which the
+// model bench writes from block simulations at one corner.
+module cobafer_rx;
+  import cobafer_complex::*;
+
+  localparam real F_LO = 2.4e9;
+
+  // 25% four-phase current conversion, one way
+  localparam real A_MIX = 0.450158;
+
+  // Block parameters
+  real gm_lna;      // S, one LNA unit
+  real gm_fb;       // S, one feedback unit
+  real divider;     // input coupling division, the same for both units
+  real rf;          // Ohm, TIA feedback resistor
+  real a_tia;       // TIA inverter voltage gain
+  real f_tia;       // Hz, TIA transimpedance pole
+  real r_sw;        // Ohm, down-quad switch
+  real r_o;         // Ohm, RF node resistance
+  real c_o;         // F, RF node capacitance
+  real share_hpf;   // share of feedback current that the HPF passes on
+  real f_hpf;       // Hz, effective zero of the switched HPF
+  real open_loss;   // forward loss from the idle up quad when the loop is open
+
+  task automatic load(input string path);
+    int fd, n;
+    string name;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cobafer_rx: cannot open %s", path);
+    while (!$feof(fd)) begin
+      n = $fscanf(fd, "%s %f\n", name, value);
+      if (n != 2) $fatal(1, "cobafer_rx: unreadable line in %s", path);
+      // Icarus cannot use strings as case labels
+      if (name == "gm_lna") gm_lna = value;
+      else if (name == "gm_fb") gm_fb = value;
+      else if (name == "divider") divider = value;
+      else if (name == "rf") rf = value;
+      else if (name == "a_tia") a_tia = value;
+      else if (name == "f_tia") f_tia = value;
+      else if (name == "r_sw") r_sw = value;
+      else if (name == "r_o") r_o = value;
+      else if (name == "c_o") c_o = value;
+      else if (name == "share_hpf") share_hpf = value;
+      else if (name == "f_hpf") f_hpf = value;
+      else if (name == "open_loss") open_loss = value;
+      else $fatal(1, "cobafer_rx: unknown parameter %s in %s", name, path);
+    end
+    $fclose(fd);
+  endtask
+
+  // TIA transimpedance with finite inverter gain
+  function automatic cx_t z_tia(input real offset);
+    return cdiv(cx(rf * a_tia / (1.0 + a_tia), 0.0), cx(1.0, offset / f_tia));
+  endfunction
+
+  // RF impedance seen through the down quad (eq. 3), I and Q both
+  function automatic real z_rf();
+    return r_sw + 2.0 * A_MIX * A_MIX * rf / (1.0 + a_tia);
+  endfunction
+
+  // Share of the RF node current that reaches the quad, at F_LO + offset
+  function automatic cx_t k_rf(input real offset);
+    cx_t z_o;
+    z_o = cdiv(cx(r_o, 0.0), cx(1.0, 2.0 * PI * (F_LO + offset) * r_o * c_o));
+    return cdiv(z_o, cadd(z_o, cx(z_rf(), 0.0)));
+  endfunction
+
+  function automatic cx_t h_hpf(input real offset);
+    return cdiv(cx(0.0, offset / f_hpf), cx(1.0, offset / f_hpf));
+  endfunction
+
+  // Forward gain, port voltage to differential I output (eq. 1, loop open)
+  function automatic cx_t a_forward(input real offset);
+    return cscale(cmul(k_rf(offset), z_tia(offset)), A_MIX * gm_lna * divider);
+  endfunction
+
+  // Loop gain through I and Q (eq. 4)
+  function automatic cx_t loop_gain(input real offset);
+    return cscale(cmul(cmul(k_rf(offset), z_tia(offset)), h_hpf(offset)),
+                  2.0 * A_MIX * A_MIX * gm_fb * divider * share_hpf);
+  endfunction
+
+  // Loop gain without HPF and TIA pole, To of eq. 13
+  function automatic real t_zero();
+    return 2.0 * A_MIX * A_MIX * gm_fb * divider * share_hpf * rf * a_tia / (1.0 + a_tia)
+           * cabs(k_rf(0.0));
+  endfunction
+
+  function automatic real gain_closed_db(input real offset);
+    return db(cabs(cdiv(a_forward(offset), cadd(cx(1.0, 0.0), loop_gain(offset)))));
+  endfunction
+
+  function automatic real gain_open_db(input real offset);
+    return db(cabs(a_forward(offset)) * open_loss);
+  endfunction
+
+  // Peak closed-loop gain inside the channel, the reference of the edges
+  function automatic real channel_peak_db();
+    real peak;
+    peak = -1.0e9;
+    for (int i = -40; i <= 40; i++)
+      if (gain_closed_db(i * 0.1e6) > peak) peak = gain_closed_db(i * 0.1e6);
+    return peak;
+  endfunction
+
+  // -3 dB edge as a positive offset, above the LO for side +1 and below for side -1
+  function automatic real channel_edge(input real side);
+    real ref_db, lo, hi, mid;
+    ref_db = channel_peak_db() - 3.0;
+    lo = 0.1e6;
+    hi = 40.0e6;
+    for (int i = 0; i < 50; i++) begin
+      mid = 0.5 * (lo + hi);
+      if (gain_closed_db(side * mid) > ref_db) lo = mid;
+      else hi = mid;
+    end
+    return lo;
+  endfunction
+
+  // Out-of-channel limit for an unbounded loop (eqs. 6 and 7)
+  function automatic real out_of_channel_db(input real offset);
+    return db(gm_lna / (gm_fb * 2.0 * A_MIX * share_hpf * cabs(h_hpf(offset))));
+  endfunction
+
+endmodule
