@@ -18,11 +18,11 @@ rlo180 lo180_source lo_180 50
 rlo270 lo270_source lo_270 50
 
 * RF tones in series, one EMF
-vtone1 tone_a 0 sin(0 {a_p1} {2.4g + 1meg} {t_tone})
-vtone2 tone_b tone_a sin(0 {a_p2} {2.4g + 2meg} {t_tone})
-vtone3 tone_c tone_b sin(0 {a_m2} {2.4g - 2meg} {t_tone})
-vtone20 tone_d tone_c sin(0 {a_p20} {2.4g + 20meg} {t_tone})
-vtone50 emf tone_d sin(0 {a_p50} {2.4g + 50meg} {t_tone})
+vtone1 tone_a 0 sin(0 {a_p1} {2.4g + 1meg})
+vtone2 tone_b tone_a sin(0 {a_p2} {2.4g + 2meg})
+vtone3 tone_c tone_b sin(0 {a_m2} {2.4g - 2meg})
+vtone20 tone_d tone_c sin(0 {a_p20} {2.4g + 20meg})
+vtone50 emf tone_d sin(0 {a_p50} {2.4g + 50meg})
 
 * bench balun, 100 Ohm differential source
 ebalun_p source_p 0 emf 0 0.5

@@ -1,9 +1,4 @@
 Cobafer receiver with the loop closed, rejection, S11, supply current and start-up
-.include cells/rf_core.spice
-.include cells/tia.spice
-.include cells/hpf.spice
-.include cells/lo_buffer.spice
-.include cells/bias.spice
 .include cells/rx_top.spice
 
 * -55 dBm at +1, +2 and -2 MHz, -45 dBm at +20 MHz, -35 dBm at +50 MHz
@@ -33,6 +28,7 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt = 15
 let vp = v(rf_p)
 let vn = v(rf_n)
 let iport = i(vport)
@@ -53,7 +49,7 @@ let lna_gate_p = v(xrx.xcore.xlna_p.gate)
 let lna_gate_n = v(xrx.xcore.xlna_n.gate)
 let fb_gate_ip = v(xrx.xcore.xfb_ip.gate)
 let fb_gate_qn = v(xrx.xcore.xfb_qn.gate)
-let supply = v(vdd)
-wrdata rx_closed_bias.txt supply vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm lna_gate_p lna_gate_n fb_gate_ip fb_gate_qn
+let vdd = v(vdd)
+wrdata rx_closed_bias.txt vdd vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm lna_gate_p lna_gate_n fb_gate_ip fb_gate_qn
 .endc
 .end

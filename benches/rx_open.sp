@@ -1,9 +1,4 @@
 Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
-.include cells/rf_core.spice
-.include cells/tia.spice
-.include cells/hpf.spice
-.include cells/lo_buffer.spice
-.include cells/bias.spice
 .include cells/rx_top.spice
 
 * -45 dBm at fLO + 20 MHz and -35 dBm at fLO + 50 MHz
@@ -20,6 +15,7 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt = 15
 let vp = v(rf_p)
 let vn = v(rf_n)
 let ip = v(if_ip)

@@ -1,9 +1,4 @@
 Cobafer loop stability, differential current step at the I outputs of the HPF
-.include cells/rf_core.spice
-.include cells/tia.spice
-.include cells/hpf.spice
-.include cells/lo_buffer.spice
-.include cells/bias.spice
 
 * no RF tones, loop closed
 .param fb_level = {vdd}
@@ -25,6 +20,7 @@ istep_n y_in 0 pwl(0 0 300n 0 301n 20u)
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt = 15
 let ip = v(if_ip)
 let in = v(if_in)
 let qp = v(if_qp)

@@ -1,4 +1,8 @@
 * RF core of Cobafer: both LNA units, the four feedback units, both quads and the last LO stage
+.include lna_gm.spice
+.include gm_fb.spice
+.include mixer_quad.spice
+.include lo_driver.spice
 .subckt rf_core rf_p rf_n tia_ip tia_in tia_qp tia_qn fb_ip fb_in fb_qp fb_qn
 + x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn d0 d90 d180 d270 vgate vbias_gm en enb vdd vss
 

@@ -1,0 +1,1 @@
+"""Figures of the Cobafer receiver benches from their ngspice waveforms."""

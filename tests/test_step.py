@@ -1,0 +1,92 @@
+import numpy as np
+import pytest
+
+from measure import step
+from measure.waves import MeasureError
+
+LO_PERIOD = 1 / 2.4e9
+STEP = 300e-9
+
+
+def grid(stop, seed=1):
+    """Random non-uniform points with the step and every ripple corner among them"""
+    ripple = np.arange(0, stop + LO_PERIOD / 4, LO_PERIOD / 2)
+    random = np.random.default_rng(seed).uniform(0, stop, int(stop / 10e-12))
+    time = np.unique(np.concatenate([[0.0, STEP, stop], ripple, random]))
+    return time[time <= stop]
+
+
+def loop_step(after, overshoot, natural=150e6):
+    """Unit step response of a second-order loop with the given overshoot"""
+    omega = 2 * np.pi * natural
+    if overshoot == 0:
+        return 1 - np.exp(-omega * after) * (1 + omega * after)
+    damping = -np.log(overshoot) / np.hypot(np.pi, np.log(overshoot))
+    ringing = omega * np.sqrt(1 - damping**2)
+    decay = np.exp(-damping * omega * after)
+    return 1 - decay * (np.cos(ringing * after) + damping / np.sqrt(1 - damping**2) * np.sin(ringing * after))
+
+
+def response(time, overshoot, fast, creep, time_constant=70e-9):
+    """IF output with a fast loop step, a slow creep and a triangle LO ripple"""
+    after = np.clip(time - STEP, 0, None)
+    corners = np.arange(0, time[-1] + LO_PERIOD, LO_PERIOD / 2)
+    ripple = 2e-3 * np.interp(time, corners, (-1.0) ** np.arange(corners.size))
+    return 0.45 + fast * loop_step(after, overshoot) + creep * (1 - np.exp(-after / time_constant)) + ripple
+
+
+def raw_overshoot(overshoot, fast, creep):
+    """Peak over final of the response without ripple, in percent"""
+    after = np.linspace(0, 600e-9, 600_001)
+    values = fast * loop_step(after, overshoot) + creep * (1 - np.exp(-after / 70e-9))
+    final = fast + creep
+    return 100 * max(0.0, np.max(np.sign(final) * (values - final))) / abs(final)
+
+
+# The fast part jumps to 1/11 of the final value and the rest creeps in, so a plain
+# peak over final reads nothing.
+@pytest.mark.parametrize("overshoot", [0.1, 0.3])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fast_part_dominates(overshoot, sign):
+    time = grid(900e-9)
+    values = response(time, overshoot, sign * 10e-3 / 11, sign * 100e-3 / 11)
+    readings = step.readings(time, values, STEP, LO_PERIOD)
+    assert readings.fast == pytest.approx(100 * overshoot, abs=0.5)
+    assert readings.raw < 0.1
+    assert step.overshoot(time, values, STEP, LO_PERIOD) == readings.fast
+
+
+# The creep runs against the step, so the raw peak over final is the larger reading.
+@pytest.mark.parametrize("overshoot", [0.0, 0.1])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_raw_peak_dominates(overshoot, sign):
+    time = grid(900e-9)
+    values = response(time, overshoot, sign * 10e-3, -sign * 2e-3)
+    readings = step.readings(time, values, STEP, LO_PERIOD)
+    assert readings.fast == pytest.approx(100 * overshoot, abs=0.5)
+    assert readings.raw == pytest.approx(raw_overshoot(overshoot, 1.0, -0.2), abs=0.5)
+    assert readings.raw > readings.fast + 10
+    assert step.overshoot(time, values, STEP, LO_PERIOD) == readings.raw
+
+
+def test_record_too_short():
+    time = grid(850e-9)
+    values = response(time, 0.1, 1e-3, 10e-3)
+    with pytest.raises(MeasureError, match="needed for a final value"):
+        step.readings(time, values, STEP, LO_PERIOD)
+    with pytest.raises(MeasureError, match="does not cover"):
+        step.readings(time, values, 30e-9, LO_PERIOD, min_record=100e-9)
+
+
+def test_creep_too_slow_for_the_record():
+    time = grid(900e-9)
+    values = response(time, 0.1, 1e-3, 10e-3, time_constant=300e-9)
+    with pytest.raises(MeasureError, match="no final value"):
+        step.readings(time, values, STEP, LO_PERIOD)
+
+
+def test_no_step():
+    time = grid(900e-9)
+    values = response(time, 0.1, 0.0, 0.0)
+    with pytest.raises(MeasureError, match="no step"):
+        step.readings(time, values, STEP, LO_PERIOD)
