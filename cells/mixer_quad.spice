@@ -1,0 +1,19 @@
+* Double-balanced 25% passive mixer quad, eight NMOS switches
+* Serves the down quad and the up quad; the up quad swaps its IF pairs at the instance.
+
+.subckt mixer_quad rf_p rf_n if_ip if_in if_qp if_qn g0 g90 g180 g270 vss
+* 52 um in 2 um fingers gives about 30 Ohm on the 1.4 V plateau of the gate pulse
+* Minimum length for the lowest gate charge per Ohm
+* Phase 0
+Xsw0p if_ip g0 rf_p vss sg13_lv_nmos w=52u l=0.13u ng=26
+Xsw0n if_in g0 rf_n vss sg13_lv_nmos w=52u l=0.13u ng=26
+* Phase 90
+Xsw90p if_qp g90 rf_p vss sg13_lv_nmos w=52u l=0.13u ng=26
+Xsw90n if_qn g90 rf_n vss sg13_lv_nmos w=52u l=0.13u ng=26
+* Phase 180
+Xsw180p if_in g180 rf_p vss sg13_lv_nmos w=52u l=0.13u ng=26
+Xsw180n if_ip g180 rf_n vss sg13_lv_nmos w=52u l=0.13u ng=26
+* Phase 270
+Xsw270p if_qn g270 rf_p vss sg13_lv_nmos w=52u l=0.13u ng=26
+Xsw270n if_qp g270 rf_n vss sg13_lv_nmos w=52u l=0.13u ng=26
+.ends mixer_quad
