@@ -5,6 +5,9 @@
 xrp x_p middle vss rppd w=1u l=5.6u b=0
 * 1.5 kOhm each side
 xrn x_n middle vss rppd w=1u l=5.6u b=0
+xcsp x_p middle cap_cmim w=21.6u l=21.6u
+* 0.7 pF across each R, so that the shunt gates still follow the common mode at 1 GHz
+xcsn x_n middle cap_cmim w=21.6u l=21.6u
 
 * series C into the up quad
 xcp x_p y_p cap_cmim w=44.7u l=44.7u
@@ -12,13 +15,13 @@ xcp x_p y_p cap_cmim w=44.7u l=44.7u
 xcn x_n y_n cap_cmim w=44.7u l=44.7u
 
 * common-mode shunt
-* Each inverter takes its gate from the midpoint, so it sinks the common-mode current
-* of its node and does not see the differential signal. The common-mode loop through
-* the up quad is positive, and this shunt keeps most of that current out of it.
-xsnp x_p middle vss vss sg13_lv_nmos w=21u l=0.3u ng=21
-* half a unit, about 7 mS
-xspp x_p middle vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
-xsnn x_n middle vss vss sg13_lv_nmos w=21u l=0.3u ng=21
-xspn x_n middle vdd vdd sg13_lv_pmos w=42u l=0.3u ng=21
+* Each inverter takes its gate from the midpoint, so it sinks the common-mode current of
+* its node and does not see the differential signal. The common-mode loop through the up
+* quad is positive, and this shunt keeps most of that current out of it.
+xsnp x_p middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
+* 28 mS, twice the feedback unit, so that the common-mode loop stays below 0.45
+xspp x_p middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
+xsnn x_n middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
+xspn x_n middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
 
 .ends hpf
