@@ -40,6 +40,7 @@ def rx_closed(options):
     current = tones.fit_carriers(time, columns["iport"], carriers, start, stop)
     figures = {gain_name(offset): gain for offset, gain in zip(offsets, gains)}
     figures["rejection_db"] = figures[gain_name(options.pass_mhz)] - figures[gain_name(options.stop_mhz)]
+    figures["channel_peak_db"] = channel_peak(figures, options.pass_mhz, options.edge_mhz)
     s11 = offsets.index(options.s11_mhz)
     figures["s11_db"] = tones.db(abs(tones.reflection(port[s11], current[s11], options.impedance)))
 
@@ -49,6 +50,16 @@ def rx_closed(options):
     settling = settle.settling_time(bias, 1 / lo_frequency, options.final_ns * 1e-9, options.tolerance_mv * 1e-3)
     figures["settle_ns"] = 1e9 * settling
     return figures
+
+
+def channel_peak(figures, centre_mhz, edge_mhz):
+    """Gain at the higher of the two edge tones above the gain at the channel centre, in dB.
+    A first-order channel reads below zero; a second high-pass in the loop makes it peak."""
+    for offset in (centre_mhz, edge_mhz, -edge_mhz):
+        if gain_name(offset) not in figures:
+            raise MeasureError(f"no tone at {offset:g} MHz for the channel peak")
+    sides = [figures[gain_name(edge_mhz)], figures[gain_name(-edge_mhz)]]
+    return max(sides) - figures[gain_name(centre_mhz)]
 
 
 def rx_step(options):
@@ -109,6 +120,8 @@ def parser():
     _tone_options(closed, 300, 1300, [1, 2, -2, 20, 50])
     closed.add_argument("--pass-mhz", type=float, default=1, help="in-channel offset of rejection_db (default 1)")
     closed.add_argument("--stop-mhz", type=float, default=50, help="stop-band offset of rejection_db (default 50)")
+    closed.add_argument("--edge-mhz", type=float, default=2,
+                        help="offset of the tones on both sides read for channel_peak_db (default 2)")
     closed.add_argument("--s11-mhz", type=float, default=20, help="offset of s11_db (default 20)")
     closed.add_argument("--impedance", type=float, default=100, help="differential reference impedance (default 100)")
     closed.add_argument("--final-ns", type=float, default=100, help="span of the final bias values (default 100)")

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from measure import post
+from measure.waves import MeasureError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -136,12 +137,24 @@ def test_rx_closed(folder, capsys):
         "gain20_db": 6.021,
         "gain50_db": -3.098,
         "rejection_db": 24.682,
+        "channel_peak_db": 20.0 - 21.584,
         "s11_db": -12.041,
         "idd_ma": 28.0,
         "settle_ns": 123.333 - 18,
     }
     assert list(figures) == list(expected)
     assert figures == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("upper, lower", [(20.0, 16.0), (16.0, 20.0)])
+def test_channel_peak_takes_the_higher_side(upper, lower):
+    figures = {"gain1_db": 21.0, "gain2_db": upper, "gainm2_db": lower}
+    assert post.channel_peak(figures, 1, 2) == pytest.approx(-1.0)
+
+
+def test_channel_peak_needs_its_tones():
+    with pytest.raises(MeasureError):
+        post.channel_peak({"gain1_db": 21.0, "gain2_db": 20.0}, 1, 2)
 
 
 @pytest.mark.parametrize("bench, percent", [("rx_step", 30.0), ("rx_step_cm", 10.0)])

@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan of Cobafer was reviewed against the specification before design work, and again
+by a second reading. Each finding below names the failing case, its severity, the fix or
+the reason for none, and the test or run that covers it. A finding whose part is not built
+yet stands on the pending list (signoff/pending) until it is.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The differential loop was positive: a mirrored up quad returned the feedback current
+       to the RF node it came from, so T was about +10 and the loop latched in a nanosecond.
+     - high
+     - The up quad swaps each IF pair (cells/rf_core.spice), following the connection table
+       of the architecture.
+     - gain50_db of rx_open (loop open) against gain50_db of rx_closed; rx_step
+   * - 2
+     - The common-mode loop is positive whatever the swap, with a gain of 1.2 To, so the
+       receiver latches or oscillates.
+     - high
+     - A common-mode shunt at the feedback outputs (cells/hpf.spice) and a common-mode loop
+       in each TIA pair (cells/tia.spice). See also case 4 of the second review.
+     - cm_loop.sp (loop gain of the common-mode loop, 0.46 at typical and 0.54 at
+       slow_cold); rx_step_cm; startup
+   * - 3
+     - Two self-biased blocks set the RF node, so a 30 mV trip-point difference drove the
+       feedback units to a rail.
+     - high
+     - The LNA drives the RF node through Co, the feedback gates are biased from vbias_gm
+       through a compensated divider, and the HPF midpoint holds the feedback outputs at
+       the shunt's trip point. No DC path is left into the RF node.
+     - rx_closed prints each feedback output less vbias_gm, the IF common mode and the TIA
+       input level; startup
+   * - 4
+     - The planned overshoot reading could not fail, because the slow creep hides the ringing.
+     - high
+     - measure/step.py reads the fast part after removing the fitted creep and the raw
+       response against its settled value, and reports the larger.
+     - tests/test_step.py (10% and 30% on a 70 ns creep, both readings winning in turn);
+       rx_step, rx_step_cm
+   * - 5
+     - gain_open came to 15 to 16 dB, because the input divider, the idle up quad and the
+       TIA's finite gain were left out.
+     - high
+     - All three are in the loop equations (model/cobafer_rx.sv). The unit was set to
+       52/104 um (12.6 mS at the port), Rf to 3 kOhm, the TIA gain to 16.5.
+     - gain_open; s11
+   * - 6
+     - The corner spread of gm Rf was estimated at 0.34, leaving no design centre.
+     - high
+     - The units bench gives 0.69 (slow) to 1.48 (fast) for gm, and the design centre
+       comes from the loop equations run at every corner (make centre).
+     - gain_open, edge_low, edge_high at every corner
+   * - 7
+     - rx_closed runs past the default 30-minute bench limit.
+     - high
+     - minutes = 60 on rx_closed and 45 on the step benches. The CPU time of each bench and
+       of CI is written in the README.
+     - the README's run-time table
+   * - 8
+     - The RF node pole rotates the loop at fLO and parts the channel edges.
+     - medium
+     - The model carries Zo(w) with r_o and c_o of the RF node, and rx_closed reads the
+       +2 and -2 MHz tones.
+     - gain2_db and gainm2_db of rx_closed
+   * - 9
+     - A fixed divider for vgate gives 18% on-time at slow_cold or overlapping pulses
+       elsewhere.
+     - medium
+     - vgate comes from a replica switch held at a fixed current (cells/lo_buffer.spice).
+     - lo_chain.sp: on-time 22.5 to 24.3% and no overlap at every corner
+   * - 10
+     - The in-channel input range holds at typical only.
+     - medium
+     - The range is quoted at fast_cold, with the +50 MHz blocker present.
+     - not built yet (datasheet run), listed as pending
+   * - 11
+     - The IIP3 estimate starts at the 0 dBm limit.
+     - medium
+     - The gm3 of the units is read at every corner for the model.
+     - iip3 (model_mismatch), not built yet, listed as pending
+   * - 12
+     - LO skew of 10 ps was quoted as 17 degrees.
+     - low
+     - Corrected to 8.6 degrees. Nothing to test.
+     -
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Outcome
+     - Fix
+     - Covered by
+   * - 1
+     - The coupling capacitor of each feedback unit, biased through 15 kOhm, adds a second
+       high-pass near 3.5 MHz, so the channel peaks by 3.5 dB and its edges move out.
+     - held, fixed
+     - A resistor across the coupling capacitor makes a compensated divider with the bias
+       resistor (cells/gm_fb.spice), so the feedback gain is flat from DC. units.sp reads
+       12.3 mS at 1 MHz and 12.9 mS at 1.2 GHz.
+     - units.sp; the channel_peak row of signoff/cobafer.toml
+   * - 2
+     - The up quad connects each HPF output for half of the period, so the HPF zero lies at
+       about half of 1/(2 pi R C), which a model fed by the formula does not see.
+     - held, fixed in sizing
+     - C_hpf was sized with the factor of one half. The model's HPF zero is to come from a
+       clocked transient of the HPF with the up quad.
+     - the model bench, not built yet, listed as pending
+   * - 3
+     - The overshoot bench removed the slow part in which the 20% limit is broken, and its
+       record ended before the final value.
+     - held, fixed
+     - Both readings of first-review case 4, and 600 ns of record after the step.
+     - tests/test_step.py; rx_step and rx_step_cm run 900 ns
+   * - 4
+     - A TIA common-mode loop with a gain of 75 cannot be stable through the 40 MHz TIA pole.
+     - held, fixed
+     - The common-mode shunt at the feedback outputs takes most of the common-mode current,
+       and each TIA pair needs only a loop gain of 10 to 21, with 60 to 76 degrees of phase
+       margin (tia_ac.sp).
+     - cm_loop.sp; tia_ac.sp and tia_step.sp; rx_step_cm
