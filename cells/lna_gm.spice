@@ -9,7 +9,7 @@ xrbias drain gate vss rppd w=0.5u l=23.1u b=0
 
 * unit inverter
 xmn drain gate source_n vss sg13_lv_nmos w=52u l=0.3u ng=52
-* 17 mS with the pmos at 1.15 mA, L 0.3 um for the least corner spread of gm
+* 17 mS with the pmos at 1.0 mA, L 0.3 um for the least corner spread of gm
 xmp drain gate source_p vdd sg13_lv_pmos w=104u l=0.3u ng=52
 * twice the nmos width puts the trip point near 0.54 V
 

@@ -7,7 +7,9 @@ LNA and feedback units at their operating point
 vdd vdd 0 {vdd}
 ven fb_en 0 {vdd}
 xbias fb_en en enb vbias_gm vcm_if vdd 0 bias
-xlna rf rfnode vdd 0 lna_gm
+* the LNA unit on its own supply, for its current
+vdd_unit vdd_unit 0 {vdd}
+xlna rf rfnode vdd_unit 0 lna_gm
 xfb fbin x vbias_gm en enb vdd 0 gm_fb
 vrf rf 0 dc 0 ac 1
 vfb fbin vref dc 0 ac 0
@@ -21,8 +23,8 @@ evref vref 0 vcm_if 0 1
 .control
 op
 echo "trip_v = $&v(vbias_gm)"
-let idd = -i(vdd)*1000
-echo "idd_ma = $&idd"
+let unit_ma = -i(vdd_unit)*1000
+echo "unit_ma = $&unit_ma"
 
 ac lin 1 2.4g 2.4g
 let gm_lna = mag(i(vnode))*1000
@@ -34,14 +36,5 @@ ac lin 1 1meg 1meg
 let gm_fb = mag(i(vx))*1000
 echo "gm_fb_ms = $&gm_fb"
 
-* third-order coefficient of the feedback unit at its gate
-dc vfb -0.05 0.05 0.001
-let i_out = -i(vx)
-let g1 = deriv(i_out)
-let g3 = deriv(deriv(g1))
-let gm_dc = g1[50]*1000
-let g3_fb = g3[50]*1000
-echo "gm_fb_dc_ms = $&gm_dc"
-echo "g3_fb_ma_v3 = $&g3_fb"
 .endc
 .end

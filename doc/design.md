@@ -1,0 +1,97 @@
+# Cobafer design
+
+## The receiver
+
+The LNA is a pair of unit inverters, one per side, each behind its own input capacitor Cc.
+Each drives its RF node through Co, so the RF node has no DC path other than the switches.
+A double-balanced 25% four-phase quad commutates the RF node current into four TIAs (I+,
+I-, Q+, Q-), each an inverter with Rf and Cf. Four feedback units, the same unit inverter
+behind the same Cc, sense the TIA outputs. Their current goes into the HPF node, where
+R_hpf takes the wanted channel and C_hpf passes the rest to the up quad. The up quad is the
+down quad with each IF pair swapped, because the TIA and the feedback unit both invert and
+the differential loop must be negative.
+
+| Block | File | Circuit | Size at typical |
+|---|---|---|---|
+| LNA unit | cells/lna_gm.spice | inverter 52/104 um, L 0.3 um, Cc 3 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 12.6 mS from the port at 2.4 GHz, 1.02 mA |
+| Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 3 pF with 2.7 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 12.3 mS at 1 MHz |
+| Quads | cells/mixer_quad.spice | 8 NMOS 52 um, L 0.13 um | 30.8 Ohm on |
+| Last LO stage | cells/lo_driver.spice | inverter 38/76 um per phase, 0.83 pF MIM into the gates, 3.2 kOhm to vgate | gate 0.45 to 1.47 V |
+| LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.1 mA with the last stage |
+| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.0 kOhm, Cf 1.27 pF, common-mode loop per pair | 37 MHz pole, 4.6 mA a pair |
+| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 3 pF in series, common-mode shunt 84/168 um per side | see below |
+| Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
+| Core and top | cells/rf_core.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
+
+Every self-biased node sits at the trip point of its own inverter, about 0.54 V at
+typical. The RF node and the TIA inputs sit at the TIA's trip point, the TIA outputs at
+vcm_if through the TIA's common-mode loop, and the feedback outputs at the trip point of
+the common-mode shunt. Because the LNA and the feedback units are AC-coupled at both ends
+and the HPF blocks DC, no two self-biased blocks share a node at DC.
+
+## Common-mode control
+
+The differential loop is negative, but the common-mode loop is positive whatever the up
+quad does, because no swap changes the common mode. The common-mode current of the
+feedback units reaches the RF nodes at baseband with no conversion loss, comes back into
+all four TIA inputs and returns to the feedback inputs with a gain of about 2 at typical
+when nothing stops it. The first whole receiver oscillated in common mode at 35 to 40 MHz
+for that reason (doc/failures.rst).
+
+Two measures hold it down. The HPF senses the common mode of its two nodes at the midpoint
+of the R_hpf pair and drives a shunt inverter on each node from there, so the shunt sinks
+the common-mode current and leaves the differential signal alone. A 0.7 pF MIM across each
+R_hpf keeps the shunt gates in step with the common mode above the 300 MHz that R_hpf and
+the gates would otherwise allow. Each TIA pair then carries a common-mode loop with a gain
+of 10 to 21, which cuts its common-mode transimpedance to a twentieth at 35 MHz.
+
+benches/blocks/cm_loop.sp reads the common-mode loop gain in .ac, with each quad replaced by
+its average conductance (G_sw/4 between every RF node and every IF node), which holds for
+the common mode well below the LO. The loop peaks at 0.46 (typical), 0.54 (slow_cold) and
+0.38 (fast_cold), where its phase crosses zero near 300 to 750 MHz. That is above the
+band of the TIA's common-mode loop, so the shunt alone sets it there.
+
+## Design centre
+
+The centre was chosen with the loop equations of model/cobafer_rx.sv, which follow
+sections IV-A and IV-B of the active feedback receiver paper with the I and Q round trip
+(2 A_mix^2 = 0.405), the RF node impedance Zo(w) and the finite TIA gain. `make centre`
+runs benches/blocks/units.sp at each corner and feeds the units' figures, the TIA and quad
+figures of their block benches and the passives moved by the kit's corner spreads to the
+equations.
+
+| Corner | Trip point | LNA gm at the port | Feedback gm | Unit current |
+|---|---|---|---|---|
+| typical | 0.540 V | 12.6 mS | 12.3 mS | 1.02 mA |
+| slow_cold | 0.533 V | 8.6 mS | 8.2 mS | 0.40 mA |
+| slow_hot | 0.520 V | 8.5 mS | 8.1 mS | 0.64 mA |
+| fast_cold | 0.564 V | 18.7 mS | 18.7 mS | 1.74 mA |
+
+The unit at L = 0.3 um moves its gm by 0.69 to 1.48 over the corners, and the rppd of Rf
+by 0.89 to 1.11, so gm Rf spans 0.73 to 1.35. The edge fz/(1 + To) barely moves, because
+fz rises where To does (the fast corner has less R and C). The binding figures are therefore
+gain_open at the slow corners, which wants To high, and gain_50m at fast_cold, which
+approaches the out-of-channel limit 1/(2 A_mix s |H_hpf|) as To grows.
+
+The run of `make centre` with the design values s = 0.85 and fz = 30 MHz gave:
+
+| Corner | To | A0 | Gain at +20 MHz, open | Gain at +50 MHz, closed | Rejection | Edges below / above |
+|---|---|---|---|---|---|---|
+| typical | 11.3 | 23.6 dB | 21.1 dB | 2.64 dB | 19.8 dB | 2.58 / 2.01 MHz |
+| slow_cold | 8.1 | 20.9 dB | 18.0 dB | 2.07 dB | 17.9 dB | 2.89 / 2.22 MHz |
+| slow_hot | 8.0 | 20.8 dB | 17.9 dB | 2.05 dB | 17.7 dB | 2.89 / 2.13 MHz |
+| fast_cold | 15.6 | 26.2 dB | 24.0 dB | 3.33 dB | 21.7 dB | 2.38 / 1.93 MHz |
+
+These are figures of the loop equations with assumed s and fz, not of the transistors, and
+they predict that gain_50m fails at fast_cold by 0.3 dB. The transistor receiver reads
+lower gains at +50 MHz than the equations (results in the README), so the HPF share s and
+its switched zero must be read from a clocked transient of the HPF with the up quad before
+the model can stand for the transistors. That calibration belongs to the model bench,
+which is not built yet.
+
+## Start-up
+
+The supply ramps in 20 ns. Each coupling capacitor settles through its bias resistor within
+the start-up limit: the LNA's Cc through 12 kOhm (40 ns), the feedback units' compensated
+divider through 2.3 kOhm (8 ns), the LO gates through 3.2 kOhm (3 ns) and vgate through its
+replica loop (9 ns). rx_closed reads the settling of every bias node.
