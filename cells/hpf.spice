@@ -10,16 +10,17 @@ xcsp x_p middle cap_cmim w=21.6u l=21.6u
 xcsn x_n middle cap_cmim w=21.6u l=21.6u
 
 * series C into the up quad
-xcp x_p y_p cap_cmim w=44.7u l=44.7u
-* 3 pF; the up quad connects each side half the time, so the zero sits at D/(2 pi R C)
-xcn x_n y_n cap_cmim w=44.7u l=44.7u
+xcp x_p y_p cap_cmim w=66.3u l=66.3u
+* 6.6 pF for a 2.5 MHz channel edge. The up quad connects each side half the time,
+* so the zero sits near D/(2 pi R C) with D = 0.5.
+xcn x_n y_n cap_cmim w=66.3u l=66.3u
 
 * common-mode shunt
 * Each inverter takes its gate from the midpoint, so it sinks the common-mode current of
 * its node and does not see the differential signal. The common-mode loop through the up
 * quad is positive, and this shunt keeps most of that current out of it.
 xsnp x_p middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
-* 28 mS, twice the feedback unit, so that the common-mode loop stays below 0.45
+* 28 mS, twice the feedback unit, so that the common-mode loop stays near 0.5
 xspp x_p middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
 xsnn x_n middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
 xspn x_n middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84

@@ -3,20 +3,20 @@
 
 * input coupling and self-bias
 xcc in gate cap_cmim w=44.7u l=44.7u
-* 3 pF against 0.42 pF of gate keeps the divider near 0.88 and the port near 0.37 pF
+* 3 pF against 0.5 pF of gate keeps the divider near 0.86 and the port near 0.43 pF
 xrbias drain gate vss rppd w=0.5u l=23.1u b=0
 * 12 kOhm, tau 40 ns with Cc, inside the start-up limit
 
 * unit inverter
-xmn drain gate source_n vss sg13_lv_nmos w=52u l=0.3u ng=52
-* 17 mS with the pmos at 1.0 mA, L 0.3 um for the least corner spread of gm
-xmp drain gate source_p vdd sg13_lv_pmos w=104u l=0.3u ng=52
+xmn drain gate source_n vss sg13_lv_nmos w=62u l=0.3u ng=62
+* 20 mS with the pmos at 1.2 mA, L 0.3 um for the least corner spread of gm
+xmp drain gate source_p vdd sg13_lv_pmos w=124u l=0.3u ng=62
 * twice the nmos width puts the trip point near 0.54 V
 
 * enable devices held on, so that the unit matches the feedback unit
-xen source_n vdd vss vss sg13_lv_nmos w=72u l=0.13u ng=36
+xen source_n vdd vss vss sg13_lv_nmos w=86u l=0.13u ng=43
 * about 10 Ohm, so that it barely degenerates the unit
-xep source_p vss vdd vdd sg13_lv_pmos w=144u l=0.13u ng=36
+xep source_p vss vdd vdd sg13_lv_pmos w=172u l=0.13u ng=43
 
 * output coupling into the RF node
 xco drain out cap_cmim w=51.6u l=51.6u
