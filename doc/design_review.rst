@@ -31,8 +31,8 @@ First review
      - high
      - A common-mode shunt at the feedback outputs (cells/hpf.spice) and a common-mode loop
        in each TIA pair (cells/tia.spice). See also case 4 of the second review.
-     - cm_loop.sp (loop gain of the common-mode loop, 0.46 at typical and 0.54 at
-       slow_cold); rx_step_cm; startup
+     - cm_loop.sp (peak of the common-mode loop gain on the schematic, 0.59 at typical
+       and 0.71 at slow_cold); rx_step_cm; startup
    * - 3
      - Two self-biased blocks set the RF node, so a 30 mV trip-point difference drove the
        feedback units to a rail.
@@ -54,12 +54,12 @@ First review
        TIA's finite gain were left out.
      - high
      - All three are in the loop equations (model/cobafer_rx.sv). The unit was set to
-       52/104 um (12.6 mS at the port), Rf to 3 kOhm, the TIA gain to 16.5.
+       62/124 um (14.7 mS at the port), Rf to 3 kOhm, the TIA gain to 16.5.
      - gain_open; s11
    * - 6
      - The corner spread of gm Rf was estimated at 0.34, leaving no design centre.
      - high
-     - The units bench gives 0.69 (slow) to 1.48 (fast) for gm, and the design centre
+     - The units bench gives 0.68 (slow) to 1.47 (fast) for gm, and the design centre
        comes from the loop equations run at every corner (make centre).
      - gain_open, edge_low, edge_high at every corner
    * - 7
@@ -113,8 +113,8 @@ Second review
        high-pass near 3.5 MHz, so the channel peaks by 3.5 dB and its edges move out.
      - held, fixed
      - A resistor across the coupling capacitor makes a compensated divider with the bias
-       resistor (cells/gm_fb.spice), so the feedback gain is flat from DC. units.sp reads
-       12.3 mS at 1 MHz and 12.9 mS at 1.2 GHz.
+       resistor (cells/gm_fb.spice), so the feedback gain is flat from DC. units.sp read
+       12.3 mS at 1 MHz and 12.9 mS at 1.2 GHz on the schematic of the 52/104 um unit.
      - units.sp; the channel_peak row of signoff/cobafer.toml
    * - 2
      - The up quad connects each HPF output for half of the period, so the HPF zero lies at

@@ -13,13 +13,13 @@ the differential loop must be negative.
 
 | Block | File | Circuit | Size at typical |
 |---|---|---|---|
-| LNA unit | cells/lna_gm.spice | inverter 52/104 um, L 0.3 um, Cc 3 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 12.6 mS from the port at 2.4 GHz, 1.02 mA |
-| Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 3 pF with 2.7 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 12.3 mS at 1 MHz |
+| LNA unit | cells/lna_gm.spice | inverter 62/124 um, L 0.3 um, Cc 3 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 14.7 mS from the port at 2.4 GHz, 1.22 mA |
+| Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 3 pF with 3.2 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 14.3 mS at 1 MHz |
 | Quads | cells/mixer_quad.spice | 8 NMOS 52 um, L 0.13 um | 30.8 Ohm on |
 | Last LO stage | cells/lo_driver.spice | inverter 38/76 um per phase, 0.83 pF MIM into the gates, 3.2 kOhm to vgate | gate 0.45 to 1.47 V |
 | LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.1 mA with the last stage |
 | TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.0 kOhm, Cf 1.27 pF, common-mode loop per pair | 37 MHz pole, 4.6 mA a pair |
-| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 3 pF in series, common-mode shunt 84/168 um per side | see below |
+| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 6.6 pF in series, common-mode shunt 84/168 um per side | 2.5 MHz channel edge |
 | Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
 | Core and top | cells/rf_core.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
 
@@ -47,8 +47,8 @@ of 10 to 21, which cuts its common-mode transimpedance to a twentieth at 35 MHz.
 
 benches/blocks/cm_loop.sp reads the common-mode loop gain in .ac, with each quad replaced by
 its average conductance (G_sw/4 between every RF node and every IF node), which holds for
-the common mode well below the LO. The loop peaks at 0.46 (typical), 0.54 (slow_cold) and
-0.38 (fast_cold), where its phase crosses zero near 300 to 750 MHz. That is above the
+the common mode well below the LO. On the schematic the loop peaks at 0.59 (typical), 0.71 (slow_cold) and
+0.47 (fast_cold), where its phase crosses zero near 200 to 500 MHz. That is above the
 band of the TIA's common-mode loop, so the shunt alone sets it there.
 
 ## Design centre
@@ -62,12 +62,12 @@ equations.
 
 | Corner | Trip point | LNA gm at the port | Feedback gm | Unit current |
 |---|---|---|---|---|
-| typical | 0.540 V | 12.6 mS | 12.3 mS | 1.02 mA |
-| slow_cold | 0.533 V | 8.6 mS | 8.2 mS | 0.40 mA |
-| slow_hot | 0.520 V | 8.5 mS | 8.1 mS | 0.64 mA |
-| fast_cold | 0.564 V | 18.7 mS | 18.7 mS | 1.74 mA |
+| typical | 0.540 V | 14.7 mS | 14.3 mS | 1.22 mA |
+| slow_cold | 0.533 V | 10.1 mS | 9.5 mS | 0.48 mA |
+| slow_hot | 0.520 V | 10.0 mS | 9.4 mS | 0.77 mA |
+| fast_cold | 0.564 V | 21.6 mS | 21.6 mS | 2.08 mA |
 
-The unit at L = 0.3 um moves its gm by 0.69 to 1.48 over the corners, and the rppd of Rf
+The unit at L = 0.3 um moves its gm by 0.68 to 1.47 over the corners, and the rppd of Rf
 by 0.89 to 1.11, so gm Rf spans 0.73 to 1.35. The edge fz/(1 + To) barely moves, because
 fz rises where To does (the fast corner has less R and C). The binding figures are therefore
 gain_open at the slow corners, which wants To high, and gain_50m at fast_cold, which
@@ -77,13 +77,13 @@ The run of `make centre` with the design values s = 0.85 and fz = 30 MHz gave:
 
 | Corner | To | A0 | Gain at +20 MHz, open | Gain at +50 MHz, closed | Rejection | Edges below / above |
 |---|---|---|---|---|---|---|
-| typical | 11.3 | 23.6 dB | 21.1 dB | 2.64 dB | 19.8 dB | 2.58 / 2.01 MHz |
-| slow_cold | 8.1 | 20.9 dB | 18.0 dB | 2.07 dB | 17.9 dB | 2.89 / 2.22 MHz |
-| slow_hot | 8.0 | 20.8 dB | 17.9 dB | 2.05 dB | 17.7 dB | 2.89 / 2.13 MHz |
-| fast_cold | 15.6 | 26.2 dB | 24.0 dB | 3.33 dB | 21.7 dB | 2.38 / 1.93 MHz |
+| typical | 13.1 | 24.9 dB | 22.4 dB | 2.83 dB | 20.7 dB | 2.27 / 1.75 MHz |
+| slow_cold | 9.4 | 22.2 dB | 19.3 dB | 2.34 dB | 18.7 dB | 2.55 / 1.94 MHz |
+| slow_hot | 9.3 | 22.2 dB | 19.2 dB | 2.33 dB | 18.6 dB | 2.55 / 1.86 MHz |
+| fast_cold | 18.1 | 27.4 dB | 25.3 dB | 3.44 dB | 22.6 dB | 2.08 / 1.68 MHz |
 
 These are figures of the loop equations with assumed s and fz, not of the transistors, and
-they predict that gain_50m fails at fast_cold by 0.3 dB. The transistor receiver reads
+they predict that gain_50m fails at fast_cold by 0.4 dB. The transistor receiver reads
 lower gains at +50 MHz than the equations (results in the README), so the HPF share s and
 its switched zero must be read from a clocked transient of the HPF with the up quad before
 the model can stand for the transistors. That calibration belongs to the model bench,
