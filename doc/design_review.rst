@@ -113,8 +113,8 @@ Second review
        high-pass near 3.5 MHz, so the channel peaks by 3.5 dB and its edges move out.
      - held, fixed
      - A resistor across the coupling capacitor makes a compensated divider with the bias
-       resistor (cells/gm_fb.spice), so the feedback gain is flat from DC. units.sp read
-       12.3 mS at 1 MHz and 12.9 mS at 1.2 GHz on the schematic of the 52/104 um unit.
+       resistor (cells/gm_fb.spice), so the feedback gain is flat from DC. units.sp reads
+       14.3 mS at 1 MHz and 15.0 mS at 1 GHz on the schematic at typical.
      - units.sp; the channel_peak row of signoff/cobafer.toml
    * - 2
      - The up quad connects each HPF output for half of the period, so the HPF zero lies at

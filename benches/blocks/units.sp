@@ -36,5 +36,10 @@ ac lin 1 1meg 1meg
 let gm_fb = mag(i(vx))*1000
 echo "gm_fb_ms = $&gm_fb"
 
+* flatness of the compensated input divider
+ac lin 1 1g 1g
+let gm_fb_1g = mag(i(vx))*1000
+echo "gm_fb_1g_ms = $&gm_fb_1g"
+
 .endc
 .end
