@@ -4,25 +4,28 @@ PYTHON ?= python3
 CORNERS = typical slow_cold slow_hot fast_cold
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
-.PHONY: setup test unit model-test signoff typical centre clean
+.PHONY: setup test measure-test model signoff typical centre clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-test: unit model-test signoff
+test: measure-test model signoff
 
-unit:
+measure-test:
 	$(PYTHON) -m pytest -q tests
 
-model-test: build/model/centre
-	@echo "model builds in Icarus"
+# The model and its centre testbench, compiled in Icarus
+model: build/model/centre
 
+# Every configuration, then the open items that signoff/pending lists
 signoff:
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep .
 
 # The receiver at typical: every transistor bench, figures printed
 typical:
