@@ -9,7 +9,7 @@ Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
 xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
 
 .save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-.tran 2p 200n 0 5p
+.tran 2p 300n 0 5p
 
 .control
 run

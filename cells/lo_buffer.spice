@@ -51,7 +51,9 @@ Xmreplica mirror vthresh vcm_if vss sg13_lv_nmos w=8u l=0.13u ng=4 ; four switch
 Xmdiode mirror mirror vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 ; weak inversion keeps the replica drain 0.1 V above vcm_if
 Xmmirror pass_gate mirror vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1
 Xmpass vthresh pass_gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 ; 200 uA with 50 mV across at slow_cold
-Xccomp pass_gate vdd cap_cmim w=20u l=20u ; 0.6 pF dominant pole, over 70 degrees margin
+Xccomp pass_gate vss cap_cmim w=20u l=20u ; 0.6 pF dominant pole, over 70 degrees margin
+* Ccomp returns to vss, so the pass device starts on and vthresh rises with the supply. Tied
+* to vdd it held the pass device off, and the 4 uA sink slewed vgate up in 200 ns at slow_cold.
 
 * Share of the swing
 Xrtop vthresh vgate vss rppd w=1u l=5u b=0 ; 1.35 kOhm

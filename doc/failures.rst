@@ -28,3 +28,20 @@ shunt was doubled and the TIA carries a common-mode feedback loop.
 A placeholder common-mode loop in the TIA oscillated on its own at 260 MHz, with the
 receiver's loop open. Its error amplifier had a gain of about 40 through the 40 MHz TIA
 pole and no compensation. The TIA's common-mode loop is now designed for a phase margin.
+
+Channel too wide with 3 pF in the HPF
+-------------------------------------
+The differential step of rx_step crept to its final value with a time constant of 28 ns at
+typical, which puts the channel edge near 5.7 MHz, above the 4.0 MHz limit. The HPF's R is
+not R_hpf alone but R_hpf in parallel with the output resistance of the feedback unit and
+of the common-mode shunt (about 0.44 kOhm), so the zero sat near 45 MHz. C_hpf went from 3
+to 6.6 pF, and a shortened step run then read 63 ns, an edge of 2.5 MHz.
+
+vgate late at start-up
+----------------------
+rx_open read 7.2 dB at slow_cold against 19.2 dB at typical. The switches did not conduct
+until about 150 ns, because vgate rose only as fast as the 4 uA sink of its replica loop
+could slew the 0.6 pF compensation capacitor, which returned to vdd and so held the pass
+device off at power-up. The capacitor now returns to vss, and vgate is within 20 mV of its
+final value 40 ns after the supply ramp at slow_cold (lo_start run of the LO chain). rx_open
+now reads its tones from 200 to 300 ns.
