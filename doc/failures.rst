@@ -42,6 +42,7 @@ vgate late at start-up
 rx_open read 7.2 dB at slow_cold against 19.2 dB at typical. The switches did not conduct
 until about 150 ns, because vgate rose only as fast as the 4 uA sink of its replica loop
 could slew the 0.6 pF compensation capacitor, which returned to vdd and so held the pass
-device off at power-up. The capacitor now returns to vss, and vgate is within 20 mV of its
-final value 40 ns after the supply ramp at slow_cold (lo_start run of the LO chain). rx_open
-now reads its tones from 200 to 300 ns.
+device off at power-up. The capacitor now returns to vss, and on the schematic vgate is
+within 20 mV of its final value 17 ns after the supply ramp at slow_cold, with the gates
+peaking at 1.55 V (benches/blocks/lo_start.sp). rx_open now reads its tones from 200 to
+300 ns.
