@@ -46,3 +46,13 @@ device off at power-up. The capacitor now returns to vss, and on the schematic v
 within 20 mV of its final value 17 ns after the supply ramp at slow_cold, with the gates
 peaking at 1.55 V (benches/blocks/lo_start.sp). rx_open now reads its tones from 200 to
 300 ns.
+
+Overshoot read from a misplaced plateau
+---------------------------------------
+The first corner run of rx_step read 52% at typical and 558% at slow_cold on responses that
+jump to about 4 mV within 2 ns and then creep smoothly to 60 mV, with no ringing at all.
+The fast part was read against the plateau of one exponential fitted to the whole creep and
+taken back to the step, but the creep holds more than one time constant, so that plateau
+was off by a few percent of the final value, as much as the plateau itself. The creep under
+the fast part is now fitted over 30 ns after a 15 ns delay, which reads the same responses
+at 0.1 to 0.5%. tests/test_step.py holds the two-time-constant case.

@@ -20,7 +20,8 @@ def overshoot(time, response, step_time, lo_period, **settings):
     return max(readings(time, response, step_time, lo_period, **settings))
 
 
-def readings(time, response, step_time, lo_period, fit_delay=20e-9, min_record=600e-9, baseline_span=50e-9):
+def readings(time, response, step_time, lo_period, fit_delay=20e-9, min_record=600e-9, baseline_span=50e-9,
+             fast_delay=15e-9, fast_span=30e-9):
     """Overshoot of the fast part over its own plateau, and of the response over its final value"""
     # Record and baseline
     if time[-1] - step_time < min_record * (1 - 1e-6):
@@ -33,10 +34,18 @@ def readings(time, response, step_time, lo_period, fit_delay=20e-9, min_record=6
     after = centre >= step_time
     t, y = centre[after], average[after]
 
-    # Creep and fast part
+    # Creep over the whole record, for the final value
     final, creep, time_constant = _fit_creep(t, y, step_time, fit_delay)
-    fast = y - creep * (np.exp(-(t - step_time) / time_constant) - 1)
-    result = Readings(_peak_over(fast, final + creep, baseline), _peak_over(y, final, baseline))
+
+    # Fast part against the creep fitted just after it
+    # The receiver's creep holds more than one time constant, so one exponential fitted over
+    # the whole record and taken back to the step misses the plateau by a few percent of the
+    # final value, which is as large as the plateau itself. A fit over fast_span after
+    # fast_delay takes the creep back over fast_delay alone.
+    near = t <= step_time + fast_delay + fast_span
+    near_final, near_creep, near_constant = _fit_creep(t[near], y[near], step_time, fast_delay)
+    fast = y[near] - near_creep * (np.exp(-(t[near] - step_time) / near_constant) - 1)
+    result = Readings(_peak_over(fast, near_final + near_creep, baseline), _peak_over(y, final, baseline))
 
     # Final value reached
     if abs(creep) * np.exp(-(t[-1] - step_time) / time_constant) > 0.01 * abs(final - baseline):

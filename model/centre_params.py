@@ -8,9 +8,13 @@ RES_SPREAD = {"typical": 1.0, "slow_cold": 1.1 * (1 - 170e-6 * 67),
               "slow_hot": 1.1 * (1 + 170e-6 * 78), "fast_cold": 0.9 * (1 - 170e-6 * 67)}
 CAP_SPREAD = {"typical": 1.0, "slow_cold": 1.1, "slow_hot": 1.1, "fast_cold": 0.9}
 
+# block bench figures (tia_ac.sp, lo_chain.sp) at each corner
+A_TIA = {"typical": 16.5, "slow_cold": 14.9, "slow_hot": 13.5, "fast_cold": 19.2}
+F_TIA = {"typical": 37.3e6, "slow_cold": 30.8e6, "slow_hot": 30.1e6, "fast_cold": 46.2e6}
+R_SW = {"typical": 30.8, "slow_cold": 29.2, "slow_hot": 36.9, "fast_cold": 26.0}
+
 # design values at typical
 RF = 3.0e3
-F_TIA = 40e6
 F_HPF = 30e6
 
 
@@ -35,9 +39,9 @@ def main():
         "gm_fb": units["gm_fb_ms"] * 1e-3,
         "divider": 1.0,
         "rf": RF * res,
-        "a_tia": 15.0,
-        "f_tia": F_TIA / (res * cap),
-        "r_sw": 30.0,
+        "a_tia": A_TIA[corner],
+        "f_tia": F_TIA[corner],
+        "r_sw": R_SW[corner],
         "r_o": 2.0e3,
         "c_o": 0.1e-12,
         "share_hpf": 0.85,

@@ -69,6 +69,21 @@ def test_raw_peak_dominates(overshoot, sign):
     assert step.overshoot(time, values, STEP, LO_PERIOD) == readings.raw
 
 
+# The receiver's creep holds two time constants. A single exponential fitted over the whole
+# record and taken back to the step misses the small plateau, so a response with no ringing
+# at all read 52% at typical. The local fit of the creep reads such a response near zero, and
+# reads ringing on it up to 4 points low (17% for 20%).
+@pytest.mark.parametrize("ringing, low, high", [(0.0, 0.0, 1.0), (0.2, 15.0, 21.0), (0.3, 24.0, 31.0)])
+def test_creep_of_two_time_constants(ringing, low, high):
+    time = grid(900e-9)
+    after = np.clip(time - STEP, 0, None)
+    values = 0.54 + 4e-3 * loop_step(after, ringing, natural=400e6) \
+        + 30e-3 * (1 - np.exp(-after / 100e-9)) + 26e-3 * (1 - np.exp(-after / 40e-9))
+    readings = step.readings(time, values, STEP, LO_PERIOD)
+    assert low <= readings.fast <= high
+    assert readings.raw < 1.0
+
+
 def test_record_too_short():
     time = grid(850e-9)
     values = response(time, 0.1, 1e-3, 10e-3)
