@@ -12,7 +12,8 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 + v(xrx.vbias_gm) v(xrx.vcm_if) v(xrx.vgate) v(xrx.x_ip) v(xrx.x_in) v(xrx.x_qp) v(xrx.x_qn)
 + v(xrx.tia_ip) v(xrx.tia_in) v(xrx.tia_qp) v(xrx.tia_qn)
 + v(xrx.xhpf_i.middle) v(xrx.xhpf_q.middle)
-+ v(xrx.xcore.xlna_p.gate) v(xrx.xcore.xlna_n.gate) v(xrx.xcore.xfb_ip.gate) v(xrx.xcore.xfb_qn.gate)
++ v(xrx.xcore.xlna_p.gate) v(xrx.xcore.xlna_n.gate) v(xrx.xcore.xfb_ip.gate) v(xrx.xcore.xfb_in.gate)
++ v(xrx.xcore.xfb_qp.gate) v(xrx.xcore.xfb_qn.gate)
 .tran 2p 1.3u 0 5p
 
 * operating points over the read window
@@ -47,9 +48,10 @@ let tia_cm = (v(xrx.tia_ip)+v(xrx.tia_in)+v(xrx.tia_qp)+v(xrx.tia_qn))/4
 let if_cm = (ip+in+qp+qn)/4
 let lna_gate_p = v(xrx.xcore.xlna_p.gate)
 let lna_gate_n = v(xrx.xcore.xlna_n.gate)
-let fb_gate_ip = v(xrx.xcore.xfb_ip.gate)
-let fb_gate_qn = v(xrx.xcore.xfb_qn.gate)
+* the feedback gates carry the wanted signal, so their common mode stands for them
+let fb_gate_i = (v(xrx.xcore.xfb_ip.gate)+v(xrx.xcore.xfb_in.gate))/2
+let fb_gate_q = (v(xrx.xcore.xfb_qp.gate)+v(xrx.xcore.xfb_qn.gate))/2
 let vdd = v(vdd)
-wrdata rx_closed_bias.txt vdd vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm lna_gate_p lna_gate_n fb_gate_ip fb_gate_qn
+wrdata rx_closed_bias.txt vdd vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm lna_gate_p lna_gate_n fb_gate_i fb_gate_q
 .endc
 .end

@@ -53,13 +53,14 @@ def rx_closed(options):
 
 
 def channel_peak(figures, centre_mhz, edge_mhz):
-    """Gain at the higher of the two edge tones above the gain at the channel centre, in dB.
-    A first-order channel reads below zero; a second high-pass in the loop makes it peak."""
+    """Mean gain of the two edge tones above the gain at the channel centre, in dB.
+    A first-order channel reads below zero; a second high-pass in the loop lifts both sides.
+    The mean leaves out the tilt that the RF node pole gives the channel."""
     for offset in (centre_mhz, edge_mhz, -edge_mhz):
         if gain_name(offset) not in figures:
             raise MeasureError(f"no tone at {offset:g} MHz for the channel peak")
     sides = [figures[gain_name(edge_mhz)], figures[gain_name(-edge_mhz)]]
-    return max(sides) - figures[gain_name(centre_mhz)]
+    return sum(sides) / 2 - figures[gain_name(centre_mhz)]
 
 
 def rx_step(options):

@@ -137,7 +137,7 @@ def test_rx_closed(folder, capsys):
         "gain20_db": 6.021,
         "gain50_db": -3.098,
         "rejection_db": 24.682,
-        "channel_peak_db": 20.0 - 21.584,
+        "channel_peak_db": (20.0 + 16.902) / 2 - 21.584,
         "s11_db": -12.041,
         "idd_ma": 28.0,
         "settle_ns": 123.333 - 18,
@@ -147,9 +147,9 @@ def test_rx_closed(folder, capsys):
 
 
 @pytest.mark.parametrize("upper, lower", [(20.0, 16.0), (16.0, 20.0)])
-def test_channel_peak_takes_the_higher_side(upper, lower):
+def test_channel_peak_takes_the_mean_of_the_sides(upper, lower):
     figures = {"gain1_db": 21.0, "gain2_db": upper, "gainm2_db": lower}
-    assert post.channel_peak(figures, 1, 2) == pytest.approx(-1.0)
+    assert post.channel_peak(figures, 1, 2) == pytest.approx(-3.0)
 
 
 def test_channel_peak_needs_its_tones():
