@@ -16,15 +16,6 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 + v(xrx.xcore.xfb_qp.gate) v(xrx.xcore.xfb_qn.gate)
 .tran 2p 1.3u 0 5p
 
-* operating points over the read window
-.meas tran if_cm_mv avg par('(v(if_ip)+v(if_in)+v(if_qp)+v(if_qn))*250') from=0.3u to=1.3u
-.meas tran vcm_if_mv avg par('v(xrx.vcm_if)*1000') from=0.3u to=1.3u
-.meas tran x_ip_mv avg par('(v(xrx.x_ip)-v(xrx.vbias_gm))*1000') from=0.3u to=1.3u
-.meas tran x_in_mv avg par('(v(xrx.x_in)-v(xrx.vbias_gm))*1000') from=0.3u to=1.3u
-.meas tran x_qp_mv avg par('(v(xrx.x_qp)-v(xrx.vbias_gm))*1000') from=0.3u to=1.3u
-.meas tran x_qn_mv avg par('(v(xrx.x_qn)-v(xrx.vbias_gm))*1000') from=0.3u to=1.3u
-.meas tran tia_in_mv avg par('(v(xrx.tia_ip)+v(xrx.tia_in)+v(xrx.tia_qp)+v(xrx.tia_qn))*250') from=0.3u to=1.3u
-
 .control
 run
 set wr_singlescale
@@ -53,5 +44,23 @@ let fb_gate_i = (v(xrx.xcore.xfb_ip.gate)+v(xrx.xcore.xfb_in.gate))/2
 let fb_gate_q = (v(xrx.xcore.xfb_qp.gate)+v(xrx.xcore.xfb_qn.gate))/2
 let vdd = v(vdd)
 wrdata rx_closed_bias.txt vdd vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm lna_gate_p lna_gate_n fb_gate_i fb_gate_q
+
+* operating points over the read window, in mV
+* The RF node has no DC path but the switches, so no DC current flows into the TIA inputs,
+* and their level against vcm_if is printed instead.
+let if_cm_level = if_cm*1000
+let vcm_if_level = vcm_if*1000
+let tia_in_level = (tia_cm - vcm_if)*1000
+let x_ip_level = (v(xrx.x_ip) - vbias_gm)*1000
+let x_in_level = (v(xrx.x_in) - vbias_gm)*1000
+let x_qp_level = (v(xrx.x_qp) - vbias_gm)*1000
+let x_qn_level = (v(xrx.x_qn) - vbias_gm)*1000
+meas tran if_cm_mv avg if_cm_level from=0.3u to=1.3u
+meas tran vcm_if_mv avg vcm_if_level from=0.3u to=1.3u
+meas tran tia_in_mv avg tia_in_level from=0.3u to=1.3u
+meas tran x_ip_mv avg x_ip_level from=0.3u to=1.3u
+meas tran x_in_mv avg x_in_level from=0.3u to=1.3u
+meas tran x_qp_mv avg x_qp_level from=0.3u to=1.3u
+meas tran x_qn_mv avg x_qn_level from=0.3u to=1.3u
 .endc
 .end
