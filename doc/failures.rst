@@ -43,8 +43,9 @@ rx_open read 7.2 dB at slow_cold against 19.2 dB at typical. The switches did no
 until about 150 ns, because vgate rose only as fast as the 4 uA sink of its replica loop
 could slew the 0.6 pF compensation capacitor, which returned to vdd and so held the pass
 device off at power-up. The capacitor now returns to vss, and on the schematic vgate is
-within 20 mV of its final value 17 ns after the supply ramp at slow_cold, with the gates
-peaking at 1.55 V (benches/blocks/lo_start.sp). rx_open now reads its tones from 200 to
+within 20 mV of its final value 17 ns after the supply ramp at slow_cold. The gates peak at
+1.55 V from power-up, where the late vgate had let the first pulses reach 1.72 V, above the
+1.65 V that thin oxide allows (benches/blocks/lo_start.sp). rx_open now reads its tones from 200 to
 300 ns.
 
 Overshoot read from a misplaced plateau

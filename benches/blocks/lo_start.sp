@@ -35,13 +35,13 @@ rup_rf_n up_rf_n trip 50
 .option method=gear reltol=1e-3
 .tran 5p 300n
 
-* vgate within 20 mV of its value at the end, and the highest gate level after the ramp
+* vgate within 20 mV of its value at the end, and the highest gate level from power-up
 .control
 run
 meas tran vgate_final avg v(vgate) from=280n to=300n
 let threshold = vgate_final - 0.02
 meas tran vgate_crossing when v(vgate)=$&threshold rise=1
-meas tran gate_peak max v(g0) from=20n to=300n
+meas tran gate_peak max v(g0) from=0 to=300n
 let vgate_settled = (vgate_crossing - 20n)*1e9
 echo "vgate_settled_ns = $&vgate_settled"
 echo "gate_peak_v = $&gate_peak"
