@@ -45,10 +45,10 @@ First review
    * - 4
      - The planned overshoot reading could not fail, because the slow creep hides the ringing.
      - high
-     - measure/step.py reads the fast part after removing the fitted creep and the raw
-       response against its settled value, and reports the larger.
-     - tests/test_step.py (10% and 30% on a 70 ns creep, both readings winning in turn);
-       rx_step, rx_step_cm
+     - measure/step.py reads the fast part against the creep fitted just after it and the
+       raw response against its settled value, and reports the larger.
+     - tests/test_step.py (10% and 30% on a 70 ns creep, both readings winning in turn, and
+       a creep of two time constants); rx_step, rx_step_cm
    * - 5
      - gain_open came to 15 to 16 dB, because the input divider, the idle up quad and the
        TIA's finite gain were left out.
