@@ -23,7 +23,30 @@ rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (every block as transistors, junction areas computed by
+the models, estimated wire loads) in the CI run of commit 9aad265 (`make test`, which runs
+`signoff run signoff/cobafer.toml` at the four corners of the specification). The RF core is
+not drawn yet, so no figure comes from an extracted layout, and the model rows have no
+bench yet.
+
+| Row | Limit | Worst value | Worst corner | Status |
+|---|---|---|---|---|
+| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 15.06 dB | slow_hot | unmet, pending (19.43 typical, 16.12 slow_cold, 23.14 fast_cold) |
+| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 0.49 dB | fast_cold | met |
+| s11 at fLO + 20 MHz | at most -10 dB | -14.94 dB | slow_cold | met |
+| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 21.36 dB | typical | met |
+| rejection, the same at every corner | at least 16 dB | 18.98 dB | slow_hot | met |
+| supply_current, LO buffers included | at most 40 mA | 33.9 mA | typical | met |
+| startup, bias nodes within 20 mV | at most 250 ns | 31.8 ns | slow_cold | met |
+| overshoot, differential current step at the HPF | at most 20% | 0.47% | fast_cold | met |
+| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.58% | slow_hot | met |
+| channel_peak (the project's own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -0.43 dB | slow_hot | met |
+| rejection_model, edge_low, edge_high, iip3, model_agreement | as the specification sets them | | | not built, pending |
+| nf (stretch), DSB NF estimate at 2 MHz | at most 10 dB | | | not built |
+
+The channel leans below the LO: the gain at -2 MHz is 2.3 to 3.4 dB above the gain at
++2 MHz at every corner, which is the tilt that the RF node pole gives the loop (section IV-B
+of the active feedback receiver paper). The model rows, once built, judge the two edges.
 
 ## Running it
 
@@ -45,4 +68,27 @@ The sign-off's logic items (a logic bench, the reset test, the OpenROAD flow and
 fault) do not apply, because Cobafer has no clocked logic: fb_en is a static pin buffered
 by two inverters in the bias cell.
 
-RUN_TIMES
+## Run time
+
+The receiver is simulated whole, with the LO running, so every bench is a long transient.
+CPU time of each ngspice run at typical, read in the same CI run (eight runs at once on
+eight cores):
+
+| Bench | Simulated | CPU time at typical |
+|---|---|---|
+| rx_open | 300 ns | 6 min |
+| rx_closed | 1.3 us | 29 min |
+| rx_step | 900 ns | 20 min |
+| rx_step_cm | 900 ns | 20 min |
+
+The whole CI run took 54 minutes on eight cores (318 CPU-minutes), above the 30 minutes that
+CI aims at. rx_closed needs its 1.3 us because the +1 MHz tone is read over a whole
+microsecond after start-up, and each step bench needs 600 ns after its step to know the
+final value.
+
+## Documents
+
+- doc/design.md: the blocks, their sizes, the common-mode control and the design centre.
+- doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
+- doc/failures.rst: the design failures met so far, with cause and fix.
+- signoff/pending: every row not met and every part not built yet.
