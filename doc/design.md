@@ -43,7 +43,8 @@ of the R_hpf pair and drives a shunt inverter on each node from there, so the sh
 the common-mode current and leaves the differential signal alone. A 0.7 pF MIM across each
 R_hpf keeps the shunt gates in step with the common mode above the 300 MHz that R_hpf and
 the gates would otherwise allow. Each TIA pair then carries a common-mode loop with a gain
-of 10 to 21, which cuts its common-mode transimpedance to a twentieth at 35 MHz.
+of 10 to 21, which cuts its common-mode transimpedance at 35 MHz to 0.05 to 0.11 of the
+differential one (tia_ac.sp on the schematic, fast_cold to slow_hot).
 
 benches/blocks/cm_loop.sp reads the common-mode loop gain in .ac, with each quad replaced by
 its average conductance (G_sw/4 between every RF node and every IF node), which holds for
@@ -93,5 +94,8 @@ which is not built yet.
 
 The supply ramps in 20 ns. Each coupling capacitor settles through its bias resistor within
 the start-up limit: the LNA's Cc through 12 kOhm (40 ns), the feedback units' compensated
-divider through 2.3 kOhm (8 ns), the LO gates through 3.2 kOhm (3 ns) and vgate through its
-replica loop (9 ns). rx_closed reads the settling of every bias node.
+divider through 2.6 kOhm (10 ns) and the LO gates through 3.2 kOhm (3 ns). vgate comes up
+with the supply, because the compensation capacitor of its replica loop returns to vss and
+so starts the pass device on (17 ns after the ramp at slow_cold, lo_start.sp). rx_closed
+reads the settling of every bias node: 10.6 to 31.8 ns after the supply reaches 90% in the
+CI run of commit 9aad265, on the schematic.
