@@ -20,7 +20,7 @@ xcn x_n y_n cap_cmim w=66.3u l=66.3u
 * its node and does not see the differential signal. The common-mode loop through the up
 * quad is positive, and this shunt keeps most of that current out of it.
 xsnp x_p middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
-* 28 mS, twice the feedback unit, so that the common-mode loop stays near 0.5
+* 28 mS, twice the feedback unit, which keeps the common-mode loop below 0.75 (cm_loop.sp)
 xspp x_p middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
 xsnn x_n middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
 xspn x_n middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
