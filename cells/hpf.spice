@@ -10,10 +10,10 @@ xcsp x_p middle cap_cmim w=21.6u l=21.6u
 xcsn x_n middle cap_cmim w=21.6u l=21.6u
 
 * series C into the up quad
-xcp x_p y_p cap_cmim w=66.3u l=66.3u
-* 6.6 pF for a 2.5 MHz channel edge. The up quad connects each side half the time,
-* so the zero sits near D/(2 pi R C) with D = 0.5.
-xcn x_n y_n cap_cmim w=66.3u l=66.3u
+xcp x_p y_p cap_cmim w=56.2u l=56.2u
+* 4.7 pF puts the channel edge near 2.3 MHz at typical. The zero is set by this C against
+* the HPF node and the up quad's baseband impedance together, not by R_hpf alone.
+xcn x_n y_n cap_cmim w=56.2u l=56.2u
 
 * common-mode shunt
 * Each inverter takes its gate from the midpoint, so it sinks the common-mode current of

@@ -2,14 +2,14 @@
 .subckt lna_gm in out vdd vss
 
 * input coupling and self-bias
-xcc in gate cap_cmim w=44.7u l=44.7u
-* 3 pF against 0.5 pF of gate keeps the divider near 0.86 and the port near 0.43 pF
+xcc in gate cap_cmim w=54.7u l=54.7u
+* 4.5 pF against 0.5 pF of gate keeps the divider near 0.9 and the port near 0.45 pF
 xrbias drain gate vss rppd w=0.5u l=23.1u b=0
-* 12 kOhm, tau 40 ns with Cc, inside the start-up limit
+* 12 kOhm; the inverter's gain shortens its tau with Cc to a few ns at start-up
 
 * unit inverter
 xmn drain gate source_n vss sg13_lv_nmos w=62u l=0.3u ng=62
-* 20 mS with the pmos at 1.2 mA, L 0.3 um for the least corner spread of gm
+* 15 mS at 1.2 mA at typical, L 0.3 um for the least corner spread of gm
 xmp drain gate source_p vdd sg13_lv_pmos w=124u l=0.3u ng=62
 * twice the nmos width puts the trip point near 0.54 V
 
