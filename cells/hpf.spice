@@ -18,15 +18,19 @@ xcn x_n y_n cap_cmim w=66.3u l=66.3u
 * network and so no lag up to the loop's peak at 200 to 500 MHz. For the differential signal
 * their gm cancel and leave their output conductance, the differential load of a shunt whose
 * gates sit at a common-mode node.
-xndp x_p x_p vss vss sg13_lv_nmos w=42u l=0.3u ng=42
-* 28 mS a node for common mode, 1.8 mA at typical, the former shunt's size
-xpdp x_p x_p vdd vdd sg13_lv_pmos w=84u l=0.3u ng=42
-xncp x_p x_n vss vss sg13_lv_nmos w=42u l=0.3u ng=42
-* as large as the diode, so the differential load is the output conductance of 84 fingers
-xpcp x_p x_n vdd vdd sg13_lv_pmos w=84u l=0.3u ng=42
-xndn x_n x_n vss vss sg13_lv_nmos w=42u l=0.3u ng=42
-xpdn x_n x_n vdd vdd sg13_lv_pmos w=84u l=0.3u ng=42
-xncn x_n x_p vss vss sg13_lv_nmos w=42u l=0.3u ng=42
-xpcn x_n x_p vdd vdd sg13_lv_pmos w=84u l=0.3u ng=42
+xndp x_p x_p vss vss sg13_lv_nmos w=53u l=0.3u ng=53
+* 36 mS a node for common mode, 2.3 mA at typical, keeps cm_loop at most 0.46 at every crossing
+xpdp x_p x_p vdd vdd sg13_lv_pmos w=106u l=0.3u ng=53
+xncp x_p x_n vss vss sg13_lv_nmos w=54u l=0.3u ng=54
+* One finger more than the diode. Its gm cancels the output conductance of the 23 fingers
+* beyond the former 84, so the differential resistance at x stays within -1 to +5% of the
+* former one at every corner and crossing (.ac of the node with its feedback units).
+* The cancelling pair makes that resistance depend on the match of diode and cross devices,
+* 2.3% one sigma in 40 mismatch draws at typical against 0.2% with gates at the midpoint.
+xpcp x_p x_n vdd vdd sg13_lv_pmos w=108u l=0.3u ng=54
+xndn x_n x_n vss vss sg13_lv_nmos w=53u l=0.3u ng=53
+xpdn x_n x_n vdd vdd sg13_lv_pmos w=106u l=0.3u ng=53
+xncn x_n x_p vss vss sg13_lv_nmos w=54u l=0.3u ng=54
+xpcn x_n x_p vdd vdd sg13_lv_pmos w=108u l=0.3u ng=54
 
 .ends hpf
