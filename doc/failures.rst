@@ -57,3 +57,29 @@ taken back to the step, but the creep holds more than one time constant, so that
 was off by a few percent of the final value, as much as the plateau itself. The creep under
 the fast part is now fitted over 30 ns after a 15 ns delay, which reads the same responses
 at 0.1 to 0.5%. tests/test_step.py holds the two-time-constant case.
+
+Common-mode shunt behind a slow sense
+-------------------------------------
+The common-mode loop peaked at 0.75 at ss, -40 C, 1.14 V with bcs passives (cm_loop.sp).
+The shunt inverters took their gates from the midpoint of the R_hpf pair, where 0.75 kOhm
+and the 0.7 pF bypass capacitors faced about 1 pF of gates, so at 200 to 260 MHz the gates
+followed only 0.64 to 0.67 of the common mode and the shunt lost a third of its conductance
+where the path through C_hpf into the TIAs is strongest. The shunt is now cross-coupled, a
+diode-connected inverter and an inverter driven from the other node on each side, which
+needs no sense network. At the same current the worst crossing read 0.55, and 0.46 once
+enlarged.
+
+Enlarged cross-coupled shunt loaded the differential node
+---------------------------------------------------------
+Equal diode and cross devices of 48 to 50 fingers cut the differential resistance at the
+feedback outputs by 4.5 to 9%, because their added output conductance is a differential
+load. One more cross finger than diode fingers cancels it to within -1 to +5% of the
+resistance of the former shunt.
+
+Faster TIA common-mode loop bought little
+-----------------------------------------
+Injectors of 10 to 12 fingers cut the common-mode loop's peak by only 10 to 20%, while the
+TIA loop's phase margin fell to 33 to 50 degrees at fast_cold and its crossing reached the
+TIA's own second pole near 1 GHz. Between 10 MHz and 1 GHz the TIA pair's common-mode
+transimpedance is one over its loop transconductance, so the in-band transimpedance and the
+crossing move together. The injectors were left at 8 fingers.
