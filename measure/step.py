@@ -56,6 +56,33 @@ def readings(time, response, step_time, lo_period, fit_delay=20e-9, min_record=6
     return result
 
 
+def settled_angle(time, reference, other, step_time, lo_period, fit_delay=20e-9, min_record=600e-9,
+                  baseline_span=50e-9):
+    """Angle in degrees of the settled change of other against the settled change of reference,
+    positive where other moves with reference turned by +90 degrees"""
+    changes = []
+    for values in (reference, other):
+        if time[-1] - step_time < min_record * (1 - 1e-6):
+            raise MeasureError(
+                f"record ends {(time[-1] - step_time) * 1e9:g} ns after the step,"
+                f" {min_record * 1e9:g} ns are needed for a final value"
+            )
+        baseline = mean(time, values, step_time - baseline_span, step_time)
+        centre, average = period_average(time, values, lo_period)
+        after = centre >= step_time
+        final, creep, time_constant = _fit_creep(centre[after], average[after], step_time, fit_delay)
+        changes.append((final - baseline, creep * np.exp(-(centre[-1] - step_time) / time_constant)))
+    (moved, left), (moved_other, left_other) = changes
+
+    # Both creeps are held to the reference's change, since the other may barely move.
+    if abs(moved) < 1e-6:
+        raise MeasureError("the reference response has no step against its baseline")
+    for name, remainder in (("reference", left), ("other", left_other)):
+        if abs(remainder) > 0.01 * np.hypot(moved, moved_other):
+            raise MeasureError(f"the {name} response has not settled by the end of the record")
+    return float(np.degrees(np.arctan2(moved_other, moved)))
+
+
 def _fit_creep(time, values, step_time, fit_delay):
     """final, creep and tau of final + creep exp(-(t - step_time) / tau), fitted from fit_delay after the step"""
     use = time >= step_time + fit_delay

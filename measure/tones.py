@@ -12,12 +12,14 @@ def baseband(columns):
     return (columns["ip"] - columns["in"]) - 1j * (columns["qp"] - columns["qn"])
 
 
-def fit_offsets(time, signal, offsets, start, stop):
-    """Complex amplitudes of a baseband signal at the signed offsets, fitted with a constant and a drift"""
+def fit_offsets(time, signal, offsets, start, stop, others=(), decays=()):
+    """Complex amplitudes of a baseband signal at the signed offsets, fitted with a constant, a drift,
+    components at the other offsets and transients exp(s (t - start)) at the complex rates s of decays"""
     points = window(time, start, stop)
     t = time[points]
-    basis = [np.exp(2j * np.pi * offset * t) for offset in offsets]
+    basis = [np.exp(2j * np.pi * offset * t) for offset in [*offsets, *others]]
     basis += [np.ones_like(t), (t - (start + stop) / 2) / (stop - start)]
+    basis += [np.exp(rate * (t - start)) for rate in decays]
     return _solve(np.column_stack(basis), signal[points], step_weights(t))[: len(offsets)]
 
 

@@ -9,8 +9,8 @@ class MeasureError(Exception):
     """A figure that cannot be measured from the waveforms at hand"""
 
 
-def read(path, names=None):
-    """Columns of a wrdata file by name, with time first, or every column if names is None"""
+def read(path, names=None, scale="time"):
+    """Columns of a wrdata file by name, with its scale (time or frequency) first, or every column if names is None"""
     try:
         with open(path) as file:
             lines = [(number, line.split()) for number, line in enumerate(file, start=1) if line.strip()]
@@ -22,11 +22,11 @@ def read(path, names=None):
         raise MeasureError(f"{path} is empty")
     header = lines[0][1]
     rows = lines[1:]
-    if header[0] != "time":
-        raise MeasureError(f"{path} does not begin with a time column")
+    if header[0] != scale:
+        raise MeasureError(f"{path} does not begin with a {scale} column")
     if len(set(header)) < len(header):
         raise MeasureError(f"{path} repeats a column name")
-    wanted = header if names is None else ["time", *names]
+    wanted = header if names is None else [scale, *names]
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path} has no column {', '.join(missing)}")
@@ -50,7 +50,7 @@ def read(path, names=None):
     # default 9 digits, which numdgt=15 in the deck avoids.
     backwards = np.flatnonzero(np.diff(data[:, 0]) <= 0)
     if backwards.size:
-        raise MeasureError(f"{path} line {rows[backwards[0] + 1][0]}: time does not increase")
+        raise MeasureError(f"{path} line {rows[backwards[0] + 1][0]}: {scale} does not increase")
 
     return {name: data[:, header.index(name)] for name in wanted}
 

@@ -105,3 +105,39 @@ def test_no_step():
     values = response(time, 0.1, 0.0, 0.0)
     with pytest.raises(MeasureError, match="no step"):
         step.readings(time, values, STEP, LO_PERIOD)
+
+
+# Q follows I turned by the angle, with its own ringing, and both creep
+@pytest.mark.parametrize("angle", [20.0, -20.0, 3.0, 120.0])
+def test_settled_angle(angle):
+    time = grid(900e-9)
+    after = np.clip(time - STEP, 0, None)
+    settled = 10e-3 * (1 - np.exp(-after / 70e-9))
+    i = 0.45 + np.cos(np.radians(angle)) * settled + 1e-3 * loop_step(after, 0.2)
+    q = 0.45 + np.sin(np.radians(angle)) * settled - 2e-3 * loop_step(after, 0.1)
+    assert step.settled_angle(time, i, q, STEP, LO_PERIOD) == pytest.approx(
+        np.degrees(np.arctan2(np.sin(np.radians(angle)) * 10e-3 - 2e-3, np.cos(np.radians(angle)) * 10e-3 + 1e-3)),
+        abs=0.05,
+    )
+
+
+def test_settled_angle_of_a_still_q():
+    time = grid(900e-9)
+    i = response(time, 0.1, 1e-3, 10e-3)
+    assert step.settled_angle(time, i, np.full_like(time, 0.45), STEP, LO_PERIOD) == pytest.approx(0.0, abs=1e-3)
+    assert step.settled_angle(time, i, 2 * i, STEP, LO_PERIOD) == pytest.approx(np.degrees(np.arctan(2)), abs=0.05)
+
+
+def test_settled_angle_that_cannot_be_read():
+    time = grid(900e-9)
+    still = np.full_like(time, 0.45)
+    moving = response(time, 0.1, 1e-3, 10e-3)
+    slow = response(time, 0.1, 1e-3, 10e-3, time_constant=300e-9)
+    with pytest.raises(MeasureError, match="reference response has no step"):
+        step.settled_angle(time, still, moving, STEP, LO_PERIOD)
+    with pytest.raises(MeasureError, match="other response has not settled"):
+        step.settled_angle(time, moving, slow, STEP, LO_PERIOD)
+    with pytest.raises(MeasureError, match="reference response has not settled"):
+        step.settled_angle(time, slow, moving, STEP, LO_PERIOD)
+    with pytest.raises(MeasureError, match="needed for a final value"):
+        step.settled_angle(time[time < 850e-9], moving[time < 850e-9], moving[time < 850e-9], STEP, LO_PERIOD)
