@@ -1,10 +1,9 @@
 # Cobafer build and checks
 
 PYTHON ?= python3
-CORNERS = typical slow_cold slow_hot fast_cold
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
-.PHONY: setup test measure-test model signoff typical centre clean
+.PHONY: setup test measure-test model signoff typical clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
@@ -27,23 +26,19 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep .
 
-# The receiver at typical: every transistor bench, figures printed
-typical:
-	@for bench in rx_open rx_closed rx_step rx_step_cm; do \
-	  signoff sim signoff/cobafer.toml $$bench --corner typical || exit 1; \
-	done
+# Every bench at typical, two at a time, longest first, each bench's output kept together
+BENCHES = rx_closed rx_step rx_open lo_chain units tia_ac vgate_loop cm_loop
+JOBS ?= 2
 
-# Design centre: characterised units through the loop equations at each corner
+typical:
+	@$(MAKE) --no-print-directory -j$(JOBS) -O $(BENCHES:%=typical-%)
+
+typical-%:
+	signoff sim signoff/cobafer.toml $* --corner typical
+
 build/model/centre: $(MODEL_SOURCES) model/centre_tb.sv
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
-
-centre: build/model/centre
-	@for corner in $(CORNERS); do \
-	  benches/block_run benches/blocks/units.sp $$corner > build/model/units-$$corner.txt || exit 1; \
-	  $(PYTHON) model/centre_params.py $$corner build/model/units-$$corner.txt > build/model/centre-$$corner.txt || exit 1; \
-	  vvp -n build/model/centre +params=build/model/centre-$$corner.txt +corner=$$corner || exit 1; \
-	done
 
 clean:
 	rm -rf build

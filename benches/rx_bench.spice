@@ -18,11 +18,16 @@ rlo180 lo180_source lo_180 50
 rlo270 lo270_source lo_270 50
 
 * RF tones in series, one EMF
-vtone1 tone_a 0 sin(0 {a_p1} {2.4g + 1meg})
-vtone2 tone_b tone_a sin(0 {a_p2} {2.4g + 2meg})
-vtone3 tone_c tone_b sin(0 {a_m2} {2.4g - 2meg})
-vtone20 tone_d tone_c sin(0 {a_p20} {2.4g + 20meg})
-vtone50 emf tone_d sin(0 {a_p50} {2.4g + 50meg})
+vtone_p1 tone_p1 0 sin(0 {a_p1} {2.4g + 1meg})
+vtone_m1 tone_m1 tone_p1 sin(0 {a_m1} {2.4g - 1meg})
+vtone_p2 tone_p2 tone_m1 sin(0 {a_p2} {2.4g + 2meg})
+vtone_m2 tone_m2 tone_p2 sin(0 {a_m2} {2.4g - 2meg})
+vtone_p3 tone_p3 tone_m2 sin(0 {a_p3} {2.4g + 3meg})
+vtone_m3 tone_m3 tone_p3 sin(0 {a_m3} {2.4g - 3meg})
+vtone_p4 tone_p4 tone_m3 sin(0 {a_p4} {2.4g + 4meg})
+vtone_m4 tone_m4 tone_p4 sin(0 {a_m4} {2.4g - 4meg})
+vtone_p20 tone_p20 tone_m4 sin(0 {a_p20} {2.4g + 20meg})
+vtone_p50 emf tone_p20 sin(0 {a_p50} {2.4g + 50meg})
 
 * bench balun, 100 Ohm differential source
 ebalun_p source_p 0 emf 0 0.5

@@ -1,9 +1,10 @@
 Cobafer receiver with the loop closed, rejection, S11, supply current and start-up
 .include cells/rx_top.spice
 
-* -55 dBm at +1, +2 and -2 MHz, -45 dBm at +20 MHz, -35 dBm at +50 MHz
+* -55 dBm at +-1, +-2, +-3 and +-4 MHz, -45 dBm at +20 MHz, -35 dBm at +50 MHz
 .param fb_level = {vdd}
-.param a_p1 = 1.59m a_p2 = 1.59m a_m2 = 1.59m a_p20 = 5.03m a_p50 = 15.9m
+.param a_p1 = 1.59m a_m1 = 1.59m a_p2 = 1.59m a_m2 = 1.59m a_p3 = 1.59m a_m3 = 1.59m
++ a_p4 = 1.59m a_m4 = 1.59m a_p20 = 5.03m a_p50 = 15.9m
 .include $ROOT/benches/rx_bench.spice
 
 xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
@@ -14,7 +15,10 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 + v(xrx.xhpf_i.middle) v(xrx.xhpf_q.middle)
 + v(xrx.xcore.xlna_p.gate) v(xrx.xcore.xlna_n.gate) v(xrx.xcore.xfb_ip.gate) v(xrx.xcore.xfb_in.gate)
 + v(xrx.xcore.xfb_qp.gate) v(xrx.xcore.xfb_qn.gate)
-.tran 2p 1.3u 0 5p
+* The tones lie on a 1 MHz grid, so the window holds one whole microsecond after start-up.
+* A 20 ps maximum step took as long as 5 ps (rx_open at typical, 245 s against 231 s), since
+* the LO edges set the step.
+.tran 2p 1.15u 0 5p
 
 .control
 run
@@ -55,12 +59,12 @@ let x_ip_level = (v(xrx.x_ip) - vbias_gm)*1000
 let x_in_level = (v(xrx.x_in) - vbias_gm)*1000
 let x_qp_level = (v(xrx.x_qp) - vbias_gm)*1000
 let x_qn_level = (v(xrx.x_qn) - vbias_gm)*1000
-meas tran if_cm_mv avg if_cm_level from=0.3u to=1.3u
-meas tran vcm_if_mv avg vcm_if_level from=0.3u to=1.3u
-meas tran tia_in_mv avg tia_in_level from=0.3u to=1.3u
-meas tran x_ip_mv avg x_ip_level from=0.3u to=1.3u
-meas tran x_in_mv avg x_in_level from=0.3u to=1.3u
-meas tran x_qp_mv avg x_qp_level from=0.3u to=1.3u
-meas tran x_qn_mv avg x_qn_level from=0.3u to=1.3u
+meas tran if_cm_mv avg if_cm_level from=0.15u to=1.15u
+meas tran vcm_if_mv avg vcm_if_level from=0.15u to=1.15u
+meas tran tia_in_mv avg tia_in_level from=0.15u to=1.15u
+meas tran x_ip_mv avg x_ip_level from=0.15u to=1.15u
+meas tran x_in_mv avg x_in_level from=0.15u to=1.15u
+meas tran x_qp_mv avg x_qp_level from=0.15u to=1.15u
+meas tran x_qn_mv avg x_qn_level from=0.15u to=1.15u
 .endc
 .end

@@ -3,13 +3,13 @@ Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
 
 * -45 dBm at fLO + 20 MHz and -35 dBm at fLO + 50 MHz
 .param fb_level = 0
-.param a_p1 = 0 a_p2 = 0 a_m2 = 0 a_p20 = 5.03m a_p50 = 15.9m
+.param a_p1 = 0 a_m1 = 0 a_p2 = 0 a_m2 = 0 a_p3 = 0 a_m3 = 0 a_p4 = 0 a_m4 = 0 a_p20 = 5.03m a_p50 = 15.9m
 .include $ROOT/benches/rx_bench.spice
 
 xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
 
 .save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-.tran 2p 300n 0 5p
+.tran 2p 130n 0 5p
 
 .control
 run

@@ -1,11 +1,37 @@
-Cobafer loop stability, differential current step at the I outputs of the HPF
+Cobafer loop stability, differential and common-mode current steps at the HPF outputs
+* Both steps in one run. By symmetry the differential I output carries the differential step,
+* the output common mode carries the common-mode step, and the Q output the turn of the loop.
 
-* 20 uA into y_ip and out of y_in at 300 ns
-istep_p 0 y_ip pwl(0 0 300n 0 301n 20u)
-istep_n y_in 0 pwl(0 0 300n 0 301n 20u)
+* 20 uA into y_ip and out of y_in at 150 ns
+istep_dp 0 y_ip pwl(0 0 150n 0 151n 20u)
+istep_dn y_in 0 pwl(0 0 150n 0 151n 20u)
+* 20 uA into each HPF output at 150 ns
+istep_ip 0 y_ip pwl(0 0 150n 0 151n 20u)
+istep_in 0 y_in pwl(0 0 150n 0 151n 20u)
+istep_qp 0 y_qp pwl(0 0 150n 0 151n 20u)
+istep_qn 0 y_qn pwl(0 0 150n 0 151n 20u)
+
+* loop closed, no RF tones
+.param fb_level = {vdd}
+.param a_p1 = 0 a_m1 = 0 a_p2 = 0 a_m2 = 0 a_p3 = 0 a_m3 = 0 a_p4 = 0 a_m4 = 0 a_p20 = 0 a_p50 = 0
+.include $ROOT/benches/rx_bench.spice
+
+* top level, so that the steps reach the HPF outputs
+vground vss 0 0
+.include $ROOT/cells/rx_netlist.spice
+
+.save v(if_ip) v(if_in) v(if_qp) v(if_qn)
+.tran 2p 750n 0 5p
 
 .control
-set step_file = rx_step.txt
+run
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+let ip = v(if_ip)
+let in = v(if_in)
+let qp = v(if_qp)
+let qn = v(if_qn)
+wrdata rx_step.txt ip in qp qn
 .endc
-.include $ROOT/benches/rx_step_bench.spice
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import post
+from measure import channel, post
 from measure.waves import MeasureError
 
 ROOT = Path(__file__).parent.parent
@@ -35,11 +35,11 @@ def write(path, columns):
     np.savetxt(path, data, fmt="%.15e", header=" ".join(names), comments="")
 
 
-def receiver(time, offsets, port, gains):
-    """Port and IF columns for RF tones at fLO + offset with the given port phasors and gains"""
+def receiver(time, offsets, port, gains, extra=0):
+    """Port and IF columns for RF tones at fLO + offset with the given port phasors and gains, and more baseband"""
     carriers = np.exp(2j * np.pi * np.outer(time, LO + np.array(offsets)))
     voltage = (carriers @ np.array(port)).real + ripple(time, 2e-3)
-    baseband = np.exp(2j * np.pi * np.outer(time, offsets)) @ (np.array(gains) * np.array(port))
+    baseband = np.exp(2j * np.pi * np.outer(time, offsets)) @ (np.array(gains) * np.array(port)) + extra
     i, q = baseband.real, -baseband.imag
     return {
         "vp": 0.6 + voltage / 2, "vn": 0.6 - voltage / 2,
@@ -67,12 +67,17 @@ def folder(tmp_path_factory):
         columns[name][outside] = doubled[name][outside]
     write(folder / "rx_open.txt", {"time": time, **columns})
 
-    # rx_closed: a 100 Ohm source into a 60 Ohm port, 28 mA of supply current in the window and 40 mA outside
+    # rx_closed: a 100 Ohm source into a 60 Ohm port, 28 mA of supply current in the window and 40 mA outside,
+    # in-channel gains of a loop turned by -20 degrees, the channel's transient from start-up at five times
+    # the largest tone, and third-order products at +5 and -7 MHz
     time = grid(1350e-9, 20e-12)
-    port = 60 / 160 * np.array([1e-3, 1e-3, 1e-3j, 3e-3, 10e-3])
-    columns = receiver(time, [1e6, 2e6, -2e6, 20e6, 50e6], port, [12.0, 10.0, 7.0, 2.0, 0.7])
+    port = 60 / 160 * np.array([1e-3, 1e-3, 1e-3j, 1e-3, 1e-3, 1e-3j, 1e-3, 1e-3, 3e-3, 10e-3])
+    gains = [10 ** (channel.model_db(offset * 1e6, *CHANNEL) / 20) for offset in CLOSED_OFFSETS[:8]] + [2.0, 0.7]
+    rate = channel.pole(channel.Fit(*CHANNEL[:3], 0.0), CHANNEL[3])
+    extra = 20e-3 * np.exp(rate * time) + 50e-6 * np.exp(2j * np.pi * 5e6 * time) + 30e-6j * np.exp(-2j * np.pi * 7e6 * time)
+    columns = receiver(time, np.array(CLOSED_OFFSETS) * 1e6, port, gains, extra)
     columns["iport"] = (columns["vp"] - columns["vn"]) / 60
-    level = np.where((time >= 300e-9) & (time <= 1300e-9), 28e-3, 40e-3)
+    level = np.where((time >= 150e-9) & (time <= 1150e-9), 28e-3, 40e-3)
     columns["idd"] = -(level + ripple(time, 5e-3))
     write(folder / "rx_closed.txt", {"time": time, **columns})
 
@@ -87,9 +92,9 @@ def folder(tmp_path_factory):
     }
     write(folder / "rx_closed_bias.txt", bias)
 
-    # Steps: 30% on the differential I output and 10% on the common mode, under a 70 ns creep
-    time = grid(900e-9, 10e-12)
-    after = np.clip(time - 300e-9, 0, None)
+    # Steps at 150 ns: 30% on the differential I output and 10% on the common mode, under a 70 ns creep
+    time = grid(750e-9, 10e-12)
+    after = np.clip(time - 150e-9, 0, None)
     differential = loop_step(after, 0.3) * 1e-3 + 10e-3 * (1 - np.exp(-after / 70e-9))
     common = loop_step(after, 0.1) * 0.5e-3 + 5e-3 * (1 - np.exp(-after / 70e-9)) + ripple(time, 1e-3)
     steps = {
@@ -100,8 +105,11 @@ def folder(tmp_path_factory):
         "qn": 0.45 + common + differential / 3,
     }
     write(folder / "rx_step.txt", steps)
-    shutil.copy(folder / "rx_step.txt", folder / "rx_step_cm.txt")
     return folder
+
+
+CLOSED_OFFSETS = [1, -1, 2, -2, 3, -3, 4, -4, 20, 50]
+CHANNEL = (20.0, 12.0, -20.0, 30e6)
 
 
 def loop_step(after, overshoot, natural=150e6):
@@ -130,20 +138,27 @@ def test_rx_open_options(folder, capsys):
 def test_rx_closed(folder, capsys):
     code, figures, err = run(capsys, "rx_closed", "--dir", folder)
     assert (code, err) == (0, "")
+    gains = {post.gain_name(offset): channel.model_db(offset * 1e6, *CHANNEL) for offset in CLOSED_OFFSETS[:8]}
     expected = {
-        "gain1_db": 21.584,
-        "gain2_db": 20.0,
-        "gainm2_db": 16.902,
+        **gains,
         "gain20_db": 6.021,
         "gain50_db": -3.098,
-        "rejection_db": 24.682,
-        "channel_peak_db": (20.0 + 16.902) / 2 - 21.584,
+        "rejection_db": gains["gain1_db"] + 3.098,
+        "channel_peak_db": (gains["gain2_db"] + gains["gainm2_db"]) / 2 - gains["gain1_db"],
+        "channel_tilt_db": gains["gainm2_db"] - gains["gain2_db"],
+        # half-power edges of this channel (test_channel.half_power_edges)
+        "edge_low_mhz": 2.953,
+        "edge_high_mhz": 1.467,
+        "loop_turn_deg": figures["loop_turn_deg"],
+        "fit_rms_db": 0.0,
         "s11_db": -12.041,
         "idd_ma": 28.0,
         "settle_ns": 123.333 - 18,
     }
     assert list(figures) == list(expected)
     assert figures == pytest.approx(expected, abs=0.01)
+    assert figures["loop_turn_deg"] == pytest.approx(-20.0, abs=0.05)
+    assert figures["channel_tilt_db"] > 1.0
 
 
 @pytest.mark.parametrize("upper, lower", [(20.0, 16.0), (16.0, 20.0)])
@@ -157,11 +172,43 @@ def test_channel_peak_needs_its_tones():
         post.channel_peak({"gain1_db": 21.0, "gain2_db": 20.0}, 1, 2)
 
 
-@pytest.mark.parametrize("bench, percent", [("rx_step", 30.0), ("rx_step_cm", 10.0)])
-def test_rx_step(folder, capsys, bench, percent):
-    code, figures, err = run(capsys, bench, "--dir", folder)
+@pytest.mark.parametrize("upper, lower", [(20.0, 16.0), (16.0, 20.0)])
+def test_channel_tilt_is_a_magnitude(upper, lower):
+    assert post.channel_tilt({"gain2_db": upper, "gainm2_db": lower}, 2) == pytest.approx(4.0)
+
+
+def test_channel_tilt_needs_its_tones():
+    with pytest.raises(MeasureError):
+        post.channel_tilt({"gain1_db": 21.0, "gain2_db": 20.0}, 2)
+
+
+def test_rx_closed_fits_the_products(folder, capsys):
+    # Left out of the fit, the products at +5 and -7 MHz pull the gains through the transient.
+    code, figures, err = run(capsys, "rx_closed", "--dir", folder, "--products-mhz", 0)
+    assert code == 0
+    assert abs(figures["gain1_db"] - channel.model_db(1e6, *CHANNEL)) > 0.05
+
+
+@pytest.mark.parametrize("start, stop", [(150, 1050), (150, 1200), (150, 650)])
+def test_rx_closed_window_of_whole_periods(folder, capsys, start, stop):
+    code, figures, err = run(capsys, "rx_closed", "--dir", folder, "--start-ns", start, "--stop-ns", stop)
+    assert (code, figures) == (1, {})
+    assert "not a whole number" in err
+
+
+def test_rx_closed_fit_that_fails(folder, tmp_path, capsys):
+    code, figures, err = run(capsys, "rx_closed", "--dir", folder, "--max-fit-rms-db", 0.0)
+    assert (code, figures) == (1, {})
+    assert "rms" in err
+
+
+def test_rx_step(folder, capsys):
+    # Q moves -2/3 of I, so it settles at -33.69 degrees from I.
+    code, figures, err = run(capsys, "rx_step", "--dir", folder)
     assert (code, err) == (0, "")
-    assert figures == pytest.approx({"overshoot_pct": percent}, abs=0.5)
+    expected = {"overshoot_pct": 30.0, "overshoot_cm_pct": 10.0, "qi_angle_deg": -33.690, "qi_angle_magnitude_deg": 33.690}
+    assert list(figures) == list(expected)
+    assert figures == pytest.approx(expected, abs=0.5)
 
 
 def test_folder_from_environment(folder, capsys, monkeypatch):
@@ -194,7 +241,7 @@ def test_bad_input_fails(tmp_path, capsys, case):
 
 
 def test_command_line(folder, tmp_path):
-    command = [sys.executable, "-m", "measure.post", "rx_step_cm", "--dir"]
+    command = [sys.executable, "-m", "measure.post", "rx_step", "--dir"]
     done = subprocess.run(command + [str(folder)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
     assert done.stdout.startswith("overshoot_pct = ")
@@ -202,5 +249,60 @@ def test_command_line(folder, tmp_path):
     done = subprocess.run(command + [str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
-    assert done.stderr.startswith("measure.post rx_step_cm: cannot read ")
+    assert done.stderr.startswith("measure.post rx_step: cannot read ")
     assert done.stderr.count("\n") == 1
+
+
+def test_loop(tmp_path, capsys):
+    # dc 1000 with poles at 100 kHz and 100 MHz, broken where the driver is a fifth of the load
+    frequency = np.logspace(4, 10, 241)
+    gain = 1000 / ((1 + 1j * frequency / 100e3) * (1 + 1j * frequency / 100e6))
+    ratio = 0.2
+    tv, ti = gain * (1 + ratio) + ratio, gain * (1 + 1 / ratio) + 1 / ratio
+    write(tmp_path / "loop.txt", {"frequency": frequency, "tv_re": tv.real, "tv_im": tv.imag,
+                                  "ti_re": ti.real, "ti_im": ti.imag})
+    code, figures, err = run(capsys, "loop", "loop.txt", "--dir", tmp_path, "--poles")
+    assert (code, err) == (0, "")
+    # |T| = 1 at 78.6 MHz, where the phase is -90 - 38.2 degrees
+    expected = {"loop_gain_dc": 1000.0, "fc_mhz": 78.62, "phase_margin_deg": 51.8,
+                "fdom_mhz": 0.1, "fnext_mhz": 100.0, "fc_over_fnext": 0.786}
+    assert list(figures) == list(expected)
+    assert figures == pytest.approx(expected, rel=5e-3, abs=2e-3)
+
+    code, figures, err = run(capsys, "loop", "other.txt", "--dir", tmp_path)
+    assert (code, figures) == (1, {})
+    assert "other.txt" in err
+
+
+def test_gate_stress(tmp_path, capsys):
+    time = np.linspace(0, 80e-9, 40_001)
+    lo = 0.2 * np.sin(2 * np.pi * 2.4e9 * time)
+    columns = {"time": time, "down_0p": 1.2 + lo + np.where(time < 20e-9, 0.4, 0.0), "up_0p": 1.3 + lo}
+    write(tmp_path / "lo_stress.txt", columns)
+    code, figures, err = run(capsys, "gate_stress", "lo_stress.txt", "--dir", tmp_path)
+    assert (code, err) == (0, "")
+    assert figures == pytest.approx({"gate_stress_v": 1.8, "gate_stress_steady_v": 1.5}, abs=1e-3)
+
+    write(tmp_path / "bad.txt", {"time": time})
+    code, figures, err = run(capsys, "gate_stress", "bad.txt", "--dir", tmp_path)
+    assert (code, figures) == (1, {})
+
+
+def test_units(tmp_path, capsys):
+    # The LNA at 2.4 GHz with a slow offset from its input, the feedback unit at 100 MHz with a capacitance
+    time = np.linspace(0, 5e-9, 20_001)
+    vin = 50e-3 * np.sin(2 * np.pi * 2.4e9 * time)
+    lna = -16e-3 * vin + 0.1 * vin**3 + 2e-6 * np.exp(-time / 42e-9)
+    write(tmp_path / "units_lna.txt", {"time": time, "vin": vin, "lna": lna})
+    time = np.linspace(0, 70e-9, 20_001)
+    vin = 50e-3 * np.sin(2 * np.pi * 100e6 * time)
+    fb = -14e-3 * vin + 0.05 * vin**3 + 0.2 * vin**2 + 0.2e-12 * np.gradient(vin, time)
+    write(tmp_path / "units_fb.txt", {"time": time, "vin": vin, "fb": fb})
+    code, figures, err = run(capsys, "units", "--dir", tmp_path)
+    assert (code, err) == (0, "")
+    assert figures == pytest.approx({"g1_lna_ms": 16.0, "g1_fb_ms": 14.0, "m": 0.875, "gm3_ratio": 0.5}, abs=2e-3)
+
+    write(tmp_path / "units_fb.txt", {"time": time, "vin": vin})
+    code, figures, err = run(capsys, "units", "--dir", tmp_path)
+    assert (code, figures) == (1, {})
+    assert "no column fb" in err

@@ -3,16 +3,14 @@ Common-mode loop gain of the receiver, quads replaced by their average conductan
 * for the common mode at IF a quad acts as a conductance of G_sw/4 between every RF node
 * and every IF node. This bench uses that surrogate to break the common-mode loop at the
 * feedback inputs and read its gain in .ac; it says nothing about the differential loop.
-.include corner.spice
-.include ../../../cells/lna_gm.spice
-.include ../../../cells/gm_fb.spice
-.include ../../../cells/hpf.spice
-.include ../../../cells/tia.spice
-.include ../../../cells/bias.spice
 
 .param r_quarter = 120
 
 vdd vdd 0 {vdd}
+
+* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
+* them, so the deck holds one rf_core with every pin at ground.
+xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 ven fb_en 0 {vdd}
 xbias fb_en en enb vbias_gm vcm_if vdd 0 bias
 
@@ -77,9 +75,10 @@ let loop = (v(if_ip)+v(if_in)+v(if_qp)+v(if_qn))/4
 let loop_mag = mag(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac loop_peak max loop_mag
-meas ac loop_peak_mhz when loop_mag=loop_peak
+meas ac loop_peak_hz max_at loop_mag
+let loop_peak_mhz = loop_peak_hz/1e6
+echo "loop_peak_mhz = $&loop_peak_mhz"
 meas ac loop_35m find loop_mag at=35meg
 meas ac loop_phase_35m find loop_phase at=35meg
-wrdata cm_loop.txt loop_mag loop_phase
 .endc
 .end

@@ -1,16 +1,16 @@
-LO chain driving both mixer quads
-.include corner.spice
-.include ../../../cells/mixer_quad.spice
-.include ../../../cells/lo_driver.spice
-.include ../../../cells/lo_buffer.spice
+LO chain driving both mixer quads, from power-up to steady state
 
 .param period={1/2.4g} quarter={period/4} edge=25p
 
-* Supplies
+* Supplies, ramped in 20 ns
 * The LO chain current is the sum of Vbuffer and Vdriver. The unit inverter has its own.
-Vbuffer vdd_buffer 0 {vdd}
-Vdriver vdd_driver 0 {vdd}
-Vunit vdd_unit 0 {vdd}
+Vbuffer vdd_buffer 0 pwl(0 0 20n {vdd})
+Vdriver vdd_driver 0 pwl(0 0 20n {vdd})
+Vunit vdd_unit 0 pwl(0 0 20n {vdd})
+
+* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
+* them, so the deck holds one rf_core with every pin at ground.
+xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 
 * vcm_if from a shorted unit inverter, seen through 300 Ohm of routing
 Xunit_n trip trip 0 0 sg13_lv_nmos w=42u l=0.3u ng=42
@@ -55,12 +55,17 @@ Rup_if_qp up_if_qp hold 50
 Rup_if_qn up_if_qn hold 50
 
 * Reference quad for the switch threshold, only swept in DC
+* It has its own trip point on a supply without the ramp, because DC sees the ramp at 0 V.
+Vreference vdd_reference 0 {vdd}
+Xreference_n reference_trip reference_trip 0 0 sg13_lv_nmos w=42u l=0.3u ng=42
+Xreference_p reference_trip reference_trip vdd_reference vdd_reference sg13_lv_pmos w=84u l=0.3u ng=42
+Ereference reference 0 reference_trip 0 1
 Vthreshold_gate threshold_gate 0 0
-Vthreshold_probe threshold_rf hold 5m
-Vthreshold_sense hold threshold_if 0
-Xthreshold threshold_rf hold threshold_if hold hold hold threshold_gate 0 0 0 0 mixer_quad
+Vthreshold_probe threshold_rf reference 5m
+Vthreshold_sense reference threshold_if 0
+Xthreshold threshold_rf reference threshold_if reference reference reference threshold_gate 0 0 0 0 mixer_quad
 
-.option method=gear reltol=1e-4
+.option reltol=1e-4
 
 .control
 * Switch threshold by linear extrapolation at the maximum of dg/dVg, source at the trip point
@@ -72,13 +77,47 @@ let at_max = gm_dc ge gm_max
 let vg_at_max = mean(v(threshold_gate)*at_max)/mean(at_max)
 let g_at_max = mean(g_dc*at_max)/mean(at_max)
 let level = vg_at_max - g_at_max/gm_max
-let vth = level - v(trip)[0]
+let vth = level - v(reference_trip)[0]
 set level = "$&level"
 set vth = "$&vth"
 
-* 120 periods, of which the last 8 are kept and the last 4 measured
-* vgate settles with a time constant of about 9 ns, so 30 ns would leave 5 mV on it.
-tran 0.1p 50n 46.6n 1p
+* From power-up, and the last 4 of 192 periods measured
+* vgate settles 17 ns after the ramp at slow_cold with a time constant of about 9 ns, so
+* by 80 ns it is 5 time constants past its 20 mV band.
+tran 0.1p 80n 0 1p
+
+* vgate within 20 mV of its final value, from the end of the ramp
+let period = 1/2.4g
+let final_start = 80n - 4*period
+meas tran vgate_final avg v(vgate) from=$&final_start to=80n
+let threshold = vgate_final - 0.02
+meas tran vgate_crossing when v(vgate)=$&threshold rise=1
+meas tran gate_peak_v max v(g0) from=0 to=80n
+let vgate_settled_ns = (vgate_crossing - 20n)*1e9
+echo "vgate_settled_ns = $&vgate_settled_ns"
+
+* Each switch's gate against the lower of its source and drain
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+let down_0p = v(g0) - (v(rf_p) + v(if_ip) - abs(v(rf_p) - v(if_ip)))/2
+let down_0n = v(g0) - (v(rf_n) + v(if_in) - abs(v(rf_n) - v(if_in)))/2
+let down_90p = v(g90) - (v(rf_p) + v(if_qp) - abs(v(rf_p) - v(if_qp)))/2
+let down_90n = v(g90) - (v(rf_n) + v(if_qn) - abs(v(rf_n) - v(if_qn)))/2
+let down_180p = v(g180) - (v(rf_p) + v(if_in) - abs(v(rf_p) - v(if_in)))/2
+let down_180n = v(g180) - (v(rf_n) + v(if_ip) - abs(v(rf_n) - v(if_ip)))/2
+let down_270p = v(g270) - (v(rf_p) + v(if_qn) - abs(v(rf_p) - v(if_qn)))/2
+let down_270n = v(g270) - (v(rf_n) + v(if_qp) - abs(v(rf_n) - v(if_qp)))/2
+let up_0p = v(g0) - (v(up_rf_p) + v(up_if_ip) - abs(v(up_rf_p) - v(up_if_ip)))/2
+let up_0n = v(g0) - (v(up_rf_n) + v(up_if_in) - abs(v(up_rf_n) - v(up_if_in)))/2
+let up_90p = v(g90) - (v(up_rf_p) + v(up_if_qp) - abs(v(up_rf_p) - v(up_if_qp)))/2
+let up_90n = v(g90) - (v(up_rf_n) + v(up_if_qn) - abs(v(up_rf_n) - v(up_if_qn)))/2
+let up_180p = v(g180) - (v(up_rf_p) + v(up_if_in) - abs(v(up_rf_p) - v(up_if_in)))/2
+let up_180n = v(g180) - (v(up_rf_n) + v(up_if_ip) - abs(v(up_rf_n) - v(up_if_ip)))/2
+let up_270p = v(g270) - (v(up_rf_p) + v(up_if_qn) - abs(v(up_rf_p) - v(up_if_qn)))/2
+let up_270n = v(g270) - (v(up_rf_n) + v(up_if_qp) - abs(v(up_rf_n) - v(up_if_qp)))/2
+wrdata lo_stress.txt down_0p down_0n down_90p down_90n down_180p down_180n down_270p down_270n up_0p up_0n up_90p up_90n up_180p up_180n up_270p up_270n
+
 linearize v(lo_0) v(g0) v(g90) v(g180) v(g270) v(vgate) v(vcm_if) v(trip) v(xbuffer.vthresh) v(rf_p) v(up_rf_p) v(if_ip) v(up_if_ip) v(if_qp) v(up_if_qp) v(if_in) v(up_if_in) v(if_qn) v(up_if_qn) i(Vbuffer) i(Vdriver)
 let period = 1/2.4g
 let step = time[1] - time[0]
@@ -173,7 +212,6 @@ foreach phase 90 180 270
 end
 
 echo "switch_vth = $vth"
-echo "threshold_level = $level"
 echo "on_time_0 = $&on_0"
 echo "on_time_90 = $&on_90"
 echo "on_time_180 = $&on_180"

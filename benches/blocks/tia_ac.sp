@@ -1,7 +1,6 @@
 TIA pair, bias, transimpedance and CMFB loop gain
-.include corner.spice
-.include ../../../cells/tia.spice
-.option method=gear reltol=1e-4
+* reltol 1e-4, because the offsets printed in mV are differences of nodes near 0.5 V
+.option reltol=1e-4
 
 * vcm_if source, a shorted unit inverter behind 300 Ohm
 * Give every copy its own source. A shared one carries the CM currents of all copies and
@@ -126,37 +125,16 @@ meas ac cm_ratio_35mhz find cm_ratio at=35e6
 meas ac cm_ratio_100mhz find cm_ratio at=100e6
 meas ac cm_ratio_band_max max cm_ratio from=10e6 to=100e6
 
-* Middlebrook's combination of tv from copy 1 and ti from copy 2, each returned over injected
+* return ratios of both copies, each minus the return over the injected
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
 let tv = -v(a_1)/v(b_1)
 let ti = -i(vx_2)/(i(vx_2)+1)
-let t = (tv*ti-1)/(tv+ti+2)
-let tm = mag(t)
-let tp = 180/pi*cph(t)
-meas ac loop_gain_dc find tm at=100e3
-meas ac fc_hz when tm=1
-meas ac phase_fc find tp when tm=1
-let phase_margin_deg = 180 + phase_fc
-let fc_mhz = fc_hz/1e6
-echo "fc_mhz = $&fc_mhz"
-echo "phase_margin_deg = $&phase_margin_deg"
-* next pole, where the phase falls 45 degrees below that of the dominant pole alone
-let tn = tm/loop_gain_dc
-meas ac fdom_hz when tn=0.7071
-let excess = tp + 180/pi*atan(real(frequency)/fdom_hz)
-meas ac fnext_hz when excess=-45
-let fdom_mhz = fdom_hz/1e6
-let fnext_mhz = fnext_hz/1e6
-let fc_over_fnext = fc_hz/fnext_hz
-echo "fdom_mhz = $&fdom_mhz"
-echo "fnext_mhz = $&fnext_mhz"
-echo "fc_over_fnext = $&fc_over_fnext"
-* gain margin only where the phase reaches -180 degrees inside the sweep
-let tp_min = minimum(tp)
-if tp_min < -180
-  meas ac f180_hz when tp=-180
-  meas ac t180 find tm at=f180_hz
-  let gain_margin_db = -20*log10(t180)
-  echo "gain_margin_db = $&gain_margin_db"
-end
+let tv_re = real(tv)
+let tv_im = imag(tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata tia_loop.txt tv_re tv_im ti_re ti_im
 .endc
 .end

@@ -1,18 +1,22 @@
-LNA and feedback units at their operating point
-.include corner.spice
-.include ../../../cells/lna_gm.spice
-.include ../../../cells/gm_fb.spice
-.include ../../../cells/bias.spice
+LNA and feedback units at their operating point, and their third-order coefficients
+* reltol 1e-6 for the tone runs, whose third harmonics lie 50 dB below the fundamentals
+.option reltol=1e-6
+.param lna_tone = 50m
 
 vdd vdd 0 {vdd}
+
+* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
+* them, so the deck holds one rf_core with every pin at ground.
+xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 ven fb_en 0 {vdd}
 xbias fb_en en enb vbias_gm vcm_if vdd 0 bias
 * the LNA unit on its own supply, for its current
 vdd_unit vdd_unit 0 {vdd}
 xlna rf rfnode vdd_unit 0 lna_gm
 xfb fbin x vbias_gm en enb vdd 0 gm_fb
-vrf rf 0 dc 0 ac 1
-vfb fbin vref dc 0 ac 0
+* 50 mV tones, at the LO into the LNA and at 100 MHz into the feedback unit, where each works
+vrf rf 0 dc 0 ac 1 sin(0 {lna_tone} 2.4g)
+vfb fbin vref dc 0 ac 0 sin(0 50m 100meg)
 
 * outputs held at the trip point, as the quad and the common-mode shunt hold them
 vnode rfnode vref dc 0
@@ -41,5 +45,24 @@ ac lin 1 1g 1g
 let gm_fb_1g = mag(i(vx))*1000
 echo "gm_fb_1g_ms = $&gm_fb_1g"
 
+* LNA tone, 12 periods
+* The LNA's input settles through 12 kOhm with a 42 ns time constant, which leaves 0.2% of
+* the tone as a slow offset, so the post reads the last 10 periods with a constant.
+tran 0.5p 5n 0 1p
+set wr_singlescale
+set wr_vecnames
+set numdgt = 15
+let vin = v(rf)
+let lna = i(vnode)
+wrdata units_lna.txt vin lna
+
+* Feedback tone alone, 7 periods, the last 5 read
+* The input divider is compensated, so the gate follows the tone from the first period.
+alterparam lna_tone = 0
+reset
+tran 10p 70n 0 10p
+let vin = v(fbin) - v(vref)
+let fb = i(vx)
+wrdata units_fb.txt vin fb
 .endc
 .end
