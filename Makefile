@@ -34,7 +34,7 @@ typical:
 	@$(MAKE) --no-print-directory -j$(JOBS) -O $(BENCHES:%=typical-%)
 
 typical-%:
-	signoff sim signoff/cobafer.toml $* --corner typical
+	signoff sim signoff/cobafer.toml $* --corner typical -j 1
 
 build/model/centre: $(MODEL_SOURCES) model/centre_tb.sv
 	mkdir -p build/model

@@ -15,9 +15,17 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 + v(xrx.xhpf_i.middle) v(xrx.xhpf_q.middle)
 + v(xrx.xcore.xlna_p.gate) v(xrx.xcore.xlna_n.gate) v(xrx.xcore.xfb_ip.gate) v(xrx.xcore.xfb_in.gate)
 + v(xrx.xcore.xfb_qp.gate) v(xrx.xcore.xfb_qn.gate)
-* The tones lie on a 1 MHz grid, so the window holds one whole microsecond after start-up.
-* A 20 ps maximum step took as long as 5 ps (rx_open at typical, 245 s against 231 s), since
-* the LO edges set the step.
+* The tones lie on a 1 MHz grid, so the window holds one whole microsecond, here from 150 ns.
+* Against the first cut's 300 to 1300 ns, one run of 1.3 us at typical read both ways:
+*   window     gain1   gainm1  gain2   gainm2  gain3   gainm3  gain4   gainm4  gain20  gain50
+*   300-1300   19.338  21.431  17.203  19.911  15.310  17.792  13.653  15.829  2.842   -1.992
+*   150-1150   19.396  21.429  17.242  19.930  15.296  17.818  13.634  15.827  2.841   -1.992
+*   window     rejection  peak    tilt   edges low/high  turn     rms    s11      idd     settle
+*   300-1300   21.330     -0.781  2.709  2.659/1.383     -18.744  0.020  -15.244  33.892  21.526
+*   150-1150   21.388     -0.810  2.688  2.647/1.377     -18.722  0.008  -15.242  33.892  21.526
+* The run of 1.15 us gave the same figures. A 20 ps maximum step took as long as 5 ps (rx_open
+* at typical, 245 s against 231 s of CPU) and moved gain_db by 0.015 dB, because the LO edges
+* set the step, so 5 ps stays.
 .tran 2p 1.15u 0 5p
 
 .control
@@ -55,16 +63,14 @@ wrdata rx_closed_bias.txt vdd vbias_gm vcm_if vgate x_cm_i x_cm_q tia_cm if_cm l
 let if_cm_level = if_cm*1000
 let vcm_if_level = vcm_if*1000
 let tia_in_level = (tia_cm - vcm_if)*1000
-let x_ip_level = (v(xrx.x_ip) - vbias_gm)*1000
-let x_in_level = (v(xrx.x_in) - vbias_gm)*1000
-let x_qp_level = (v(xrx.x_qp) - vbias_gm)*1000
-let x_qn_level = (v(xrx.x_qn) - vbias_gm)*1000
+* The feedback outputs are read as pairs, because the differential part of each holds the
+* channel's transient from start-up within the window.
+let x_i_level = ((v(xrx.x_ip) + v(xrx.x_in))/2 - vbias_gm)*1000
+let x_q_level = ((v(xrx.x_qp) + v(xrx.x_qn))/2 - vbias_gm)*1000
 meas tran if_cm_mv avg if_cm_level from=0.15u to=1.15u
 meas tran vcm_if_mv avg vcm_if_level from=0.15u to=1.15u
 meas tran tia_in_mv avg tia_in_level from=0.15u to=1.15u
-meas tran x_ip_mv avg x_ip_level from=0.15u to=1.15u
-meas tran x_in_mv avg x_in_level from=0.15u to=1.15u
-meas tran x_qp_mv avg x_qp_level from=0.15u to=1.15u
-meas tran x_qn_mv avg x_qn_level from=0.15u to=1.15u
+meas tran x_i_mv avg x_i_level from=0.15u to=1.15u
+meas tran x_q_mv avg x_q_level from=0.15u to=1.15u
 .endc
 .end

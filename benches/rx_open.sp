@@ -9,6 +9,11 @@ Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
 xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
 
 .save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+* 130 ns, read from 80 ns. Against the first cut's 300 ns read from 200 ns, at typical:
+*   setting            gain_db   gain50_db   CPU
+*   300 ns, 200-300    19.434    15.910      3.9 min
+*   130 ns, 80-130     19.430    15.907      1.0 min
+* The 300 ns run read over 80 to 130 ns gave the same 19.430 and 15.907.
 .tran 2p 130n 0 5p
 
 .control

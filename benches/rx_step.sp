@@ -21,6 +21,14 @@ vground vss 0 0
 .include $ROOT/cells/rx_netlist.spice
 
 .save v(if_ip) v(if_in) v(if_qp) v(if_qn)
+* Steps at 150 ns, 600 ns of record after them. Against the first cut's steps at 300 ns in
+* runs of 900 ns, at typical:
+*   setting                           overshoot_pct  overshoot_cm_pct  qi_angle_deg  CPU
+*   differential step alone, 300 ns   0.324                            20.834        12.2 min
+*   both steps, 300 ns, 900 ns        0.319          0.164             20.894         9.0 min
+*   both steps, 150 ns, 750 ns        0.319          0.164             20.894         6.2 min
+* The Q response creeps with a 120 ns time constant, so a record of 500 ns after the step
+* moved the angle by 0.25 degrees and one of 450 ns gave no final value.
 .tran 2p 750n 0 5p
 
 .control
