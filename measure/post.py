@@ -176,6 +176,8 @@ def unit_ratios(options):
     return {
         "g1_lna_ms": abs(lna.g1) * 1e3,
         "g1_fb_ms": abs(fb.g1) * 1e3,
+        "g3_lna_ma_v3": lna.g3 * 1e3,
+        "g3_fb_ma_v3": fb.g3 * 1e3,
         "m": units.ratio(fb.g1, lna.g1, "g1"),
         "gm3_ratio": units.ratio(fb.g3, lna.g3, "g3"),
     }
@@ -283,9 +285,9 @@ def parser():
     )
     units_bench.set_defaults(measure=unit_ratios)
     units_bench.add_argument("--lna-tone-mhz", type=float, default=2400, help="tone of the LNA unit (default 2400)")
-    units_bench.add_argument("--lna-periods", type=int, default=10, help="periods read of it (default 10)")
+    units_bench.add_argument("--lna-periods", type=int, default=4, help="periods read of it (default 4)")
     units_bench.add_argument("--fb-tone-mhz", type=float, default=100, help="tone of the feedback unit (default 100)")
-    units_bench.add_argument("--fb-periods", type=int, default=5, help="periods read of it (default 5)")
+    units_bench.add_argument("--fb-periods", type=int, default=3, help="periods read of it (default 3)")
     return top
 
 

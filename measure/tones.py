@@ -23,16 +23,19 @@ def fit_offsets(time, signal, offsets, start, stop, others=(), decays=()):
     return _solve(np.column_stack(basis), signal[points], step_weights(t))[: len(offsets)]
 
 
-def fit_carriers(time, signal, frequencies, start, stop):
-    """Phasors P of a real signal, v = Re(P exp(j 2 pi f t)), fitted with a constant"""
+def fit_carriers(time, signal, frequencies, start, stop, drift=False):
+    """Phasors P of a real signal, v = Re(P exp(j 2 pi f t)), fitted with a constant, and a drift if asked"""
     points = window(time, start, stop)
     t = time[points]
     basis = []
     for frequency in frequencies:
         basis += [np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t)]
     basis.append(np.ones_like(t))
+    if drift:
+        basis.append((t - (start + stop) / 2) / (stop - start))
     coefficients = _solve(np.column_stack(basis), signal[points], step_weights(t))
-    return coefficients[0:-1:2] - 1j * coefficients[1:-1:2]
+    count = 2 * len(frequencies)
+    return coefficients[0:count:2] - 1j * coefficients[1:count:2]
 
 
 def _solve(basis, values, weights):

@@ -18,11 +18,13 @@ class Coefficients(NamedTuple):
 def coefficients(time, voltage, current, frequency, start, stop):
     """Odd coefficients of a memoryless polynomial up to the fifth order, from the in-phase parts of the
     first, third and fifth harmonics of the current under the voltage tone"""
-    drive = fit_carriers(time, voltage, [frequency], start, stop)[0]
+    # A drift beside the harmonics takes the unit's output level settling from the tone's
+    # rectified current, which over a few periods leaks into the third harmonic otherwise.
+    drive = fit_carriers(time, voltage, [frequency], start, stop, drift=True)[0]
     amplitude = abs(drive)
     if not amplitude > 0:
         raise MeasureError("the input carries no tone")
-    phasors = fit_carriers(time, current, [k * frequency for k in range(1, 6)], start, stop)
+    phasors = fit_carriers(time, current, [k * frequency for k in range(1, 6)], start, stop, drift=True)
 
     # In phase with the drive's own harmonic, which leaves out the currents of the capacitances.
     first, _, third, _, fifth = (

@@ -300,7 +300,9 @@ def test_units(tmp_path, capsys):
     write(tmp_path / "units_fb.txt", {"time": time, "vin": vin, "fb": fb})
     code, figures, err = run(capsys, "units", "--dir", tmp_path)
     assert (code, err) == (0, "")
-    assert figures == pytest.approx({"g1_lna_ms": 16.0, "g1_fb_ms": 14.0, "m": 0.875, "gm3_ratio": 0.5}, abs=2e-3)
+    expected = {"g1_lna_ms": 16.0, "g1_fb_ms": 14.0, "g3_lna_ma_v3": 100.0, "g3_fb_ma_v3": 50.0, "m": 0.875, "gm3_ratio": 0.5}
+    assert list(figures) == list(expected)
+    assert figures == pytest.approx(expected, abs=2e-3, rel=1e-3)
 
     write(tmp_path / "units_fb.txt", {"time": time, "vin": vin})
     code, figures, err = run(capsys, "units", "--dir", tmp_path)

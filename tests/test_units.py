@@ -45,3 +45,11 @@ def test_no_tone():
         units.coefficients(time, np.zeros_like(v), current, TONE, 300e-9, 400e-9)
     with pytest.raises(MeasureError, match="does not cover"):
         units.coefficients(time, v, current, TONE, 300e-9, 500e-9)
+
+
+def test_settling_level():
+    # The unit's output level settles by 4 uA over the read periods, a hundred times the third harmonic.
+    time, v, current = unit(-15e-3, 0.1, 0.08, 20.0)
+    settling = 4e-6 * (time - 300e-9) / 100e-9
+    found = units.coefficients(time, v, current + settling, TONE, 300e-9, 400e-9)
+    assert found.g3 == pytest.approx(0.08, rel=1e-5)

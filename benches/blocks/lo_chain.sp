@@ -84,7 +84,10 @@ set vth = "$&vth"
 * From power-up, and the last 4 of 192 periods measured
 * vgate settles 17 ns after the ramp at slow_cold with a time constant of about 9 ns, so
 * by 80 ns it is 5 time constants past its 20 mV band.
-tran 0.1p 80n 0 1p
+* A 5 ps maximum step against 1 ps, at typical, took 83 s of CPU against 130 s and moved
+* the on-times by 0.0002, the overlaps by 0.0002, ron by 0.03 Ohm, the gate edges and the
+* skew by 0.1 ps or less, gate_peak_v by 1 mV and the gate stress not at all.
+tran 0.1p 80n 0 5p
 
 * vgate within 20 mV of its final value, from the end of the ramp
 let period = 1/2.4g

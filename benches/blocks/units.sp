@@ -15,8 +15,11 @@ vdd_unit vdd_unit 0 {vdd}
 xlna rf rfnode vdd_unit 0 lna_gm
 xfb fbin x vbias_gm en enb vdd 0 gm_fb
 * 50 mV tones, at the LO into the LNA and at 100 MHz into the feedback unit, where each works
-vrf rf 0 dc 0 ac 1 sin(0 {lna_tone} 2.4g)
-vfb fbin vref dc 0 ac 0 sin(0 50m 100meg)
+* Each rises over its first periods, so that the tone puts no offset on the coupling capacitor.
+vrf rf tone_lna dc 0 ac 1
+btone_lna tone_lna 0 v = {lna_tone}*sin(2*pi*2.4e9*time)*0.5*(1 - cos(pi*min(time/1e-9, 1)))
+vfb fbin tone_fb dc 0 ac 0
+btone_fb tone_fb vref v = 50m*sin(2*pi*100e6*time)*0.5*(1 - cos(pi*min(time/20e-9, 1)))
 
 * outputs held at the trip point, as the quad and the common-mode shunt hold them
 vnode rfnode vref dc 0
@@ -45,10 +48,8 @@ ac lin 1 1g 1g
 let gm_fb_1g = mag(i(vx))*1000
 echo "gm_fb_1g_ms = $&gm_fb_1g"
 
-* LNA tone, 12 periods
-* The LNA's input settles through 12 kOhm with a 42 ns time constant, which leaves 0.2% of
-* the tone as a slow offset, so the post reads the last 10 periods with a constant.
-tran 0.5p 5n 0 1p
+* LNA tone, 1 ns of rise and 4 periods read
+tran 0.5p 2.7n 0 1p
 set wr_singlescale
 set wr_vecnames
 set numdgt = 15
@@ -56,11 +57,10 @@ let vin = v(rf)
 let lna = i(vnode)
 wrdata units_lna.txt vin lna
 
-* Feedback tone alone, 7 periods, the last 5 read
-* The input divider is compensated, so the gate follows the tone from the first period.
+* Feedback tone alone, 20 ns of rise and 3 periods read
 alterparam lna_tone = 0
 reset
-tran 10p 70n 0 10p
+tran 10p 50n 0 10p
 let vin = v(fbin) - v(vref)
 let fb = i(vx)
 wrdata units_fb.txt vin fb
