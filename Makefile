@@ -27,11 +27,13 @@ signoff:
 	@grep -v '^#' signoff/pending | grep .
 
 # Every bench at typical, two at a time, longest first, each bench's output kept together
+# signoff sim exits with 1 on a missed row, which the pending rows give today, so -k runs
+# every bench before make reports the failure.
 BENCHES = rx_closed rx_step rx_open lo_chain units tia_ac vgate_loop cm_loop
 JOBS ?= 2
 
 typical:
-	@$(MAKE) --no-print-directory -j$(JOBS) -O $(BENCHES:%=typical-%)
+	@$(MAKE) --no-print-directory -k -j$(JOBS) -O $(BENCHES:%=typical-%)
 
 typical-%:
 	signoff sim signoff/cobafer.toml $* --corner typical -j 1

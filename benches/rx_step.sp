@@ -27,8 +27,10 @@ vground vss 0 0
 *   differential step alone, 300 ns   0.324                            20.834        12.2 min
 *   both steps, 300 ns, 900 ns        0.319          0.164             20.894         9.0 min
 *   both steps, 150 ns, 750 ns        0.319          0.164             20.894         6.2 min
-* The Q response creeps with a 120 ns time constant, so a record of 500 ns after the step
-* moved the angle by 0.25 degrees and one of 450 ns gave no final value.
+*   common-mode step alone, 150 ns                   0.163
+* The Q response creeps with a time constant of 120 ns at typical and 150 ns at slow_cold, so
+* 500 ns after the step moved the angle by 0.25 degrees at typical, and 550 ns left no final
+* value at slow_cold.
 .tran 2p 750n 0 5p
 
 .control
