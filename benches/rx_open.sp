@@ -3,13 +3,18 @@ Cobafer receiver with the loop open, conversion gain at fLO + 20 MHz
 
 * -45 dBm at fLO + 20 MHz and -35 dBm at fLO + 50 MHz
 .param fb_level = 0
-.param a_p1 = 0 a_p2 = 0 a_m2 = 0 a_p20 = 5.03m a_p50 = 15.9m
+.param a_p1 = 0 a_m1 = 0 a_p2 = 0 a_m2 = 0 a_p3 = 0 a_m3 = 0 a_p4 = 0 a_m4 = 0 a_p20 = 5.03m a_p50 = 15.9m
 .include $ROOT/benches/rx_bench.spice
 
 xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_top
 
 .save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-.tran 2p 300n 0 5p
+* 130 ns, read from 80 ns. Against the first cut's 300 ns read from 200 ns, at typical:
+*   setting            gain_db   gain50_db   CPU
+*   300 ns, 200-300    19.434    15.910      3.9 min
+*   130 ns, 80-130     19.430    15.907      1.0 min
+* The 300 ns run read over 80 to 130 ns gave the same 19.430 and 15.907.
+.tran 2p 130n 0 5p
 
 .control
 run

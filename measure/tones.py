@@ -12,25 +12,30 @@ def baseband(columns):
     return (columns["ip"] - columns["in"]) - 1j * (columns["qp"] - columns["qn"])
 
 
-def fit_offsets(time, signal, offsets, start, stop):
-    """Complex amplitudes of a baseband signal at the signed offsets, fitted with a constant and a drift"""
+def fit_offsets(time, signal, offsets, start, stop, others=(), decays=()):
+    """Complex amplitudes of a baseband signal at the signed offsets, fitted with a constant, a drift,
+    components at the other offsets and transients exp(s (t - start)) at the complex rates s of decays"""
     points = window(time, start, stop)
     t = time[points]
-    basis = [np.exp(2j * np.pi * offset * t) for offset in offsets]
+    basis = [np.exp(2j * np.pi * offset * t) for offset in [*offsets, *others]]
     basis += [np.ones_like(t), (t - (start + stop) / 2) / (stop - start)]
+    basis += [np.exp(rate * (t - start)) for rate in decays]
     return _solve(np.column_stack(basis), signal[points], step_weights(t))[: len(offsets)]
 
 
-def fit_carriers(time, signal, frequencies, start, stop):
-    """Phasors P of a real signal, v = Re(P exp(j 2 pi f t)), fitted with a constant"""
+def fit_carriers(time, signal, frequencies, start, stop, drift=False):
+    """Phasors P of a real signal, v = Re(P exp(j 2 pi f t)), fitted with a constant, and a drift if asked"""
     points = window(time, start, stop)
     t = time[points]
     basis = []
     for frequency in frequencies:
         basis += [np.cos(2 * np.pi * frequency * t), np.sin(2 * np.pi * frequency * t)]
     basis.append(np.ones_like(t))
+    if drift:
+        basis.append((t - (start + stop) / 2) / (stop - start))
     coefficients = _solve(np.column_stack(basis), signal[points], step_weights(t))
-    return coefficients[0:-1:2] - 1j * coefficients[1:-1:2]
+    count = 2 * len(frequencies)
+    return coefficients[0:count:2] - 1j * coefficients[1:count:2]
 
 
 def _solve(basis, values, weights):
