@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import channel, loop, settle, step, stress, tones, units, waves
+from measure import channel, highpass, loop, settle, step, stress, tones, units, waves
 from measure.waves import MeasureError
 
 OUTPUTS = ["ip", "in", "qp", "qn"]
@@ -183,6 +183,15 @@ def unit_ratios(options):
     }
 
 
+def clocked_highpass(options):
+    columns = waves.read(options.dir / "hpf_clocked.txt", ["irf"])
+    offsets = [offset * 1e6 for offset in options.offsets_mhz]
+    responses = highpass.response(columns["time"], columns["irf"], offsets, options.test_ua * 1e-6,
+                                  options.lo_ghz * 1e9, options.start_ns * 1e-9, options.stop_ns * 1e-9)
+    share, zero = highpass.first_order(offsets, responses)
+    return {"hpf_share": share, "hpf_zero_mhz": zero / 1e6}
+
+
 def _unit(path, name, frequency, periods):
     columns = waves.read(path, ["vin", name])
     time = columns["time"]
@@ -288,6 +297,17 @@ def parser():
     units_bench.add_argument("--lna-periods", type=int, default=4, help="periods read of it (default 4)")
     units_bench.add_argument("--fb-tone-mhz", type=float, default=100, help="tone of the feedback unit (default 100)")
     units_bench.add_argument("--fb-periods", type=int, default=3, help="periods read of it (default 3)")
+    highpass_bench = benches.add_parser(
+        "hpf_clocked", parents=[common], help="share and zero of the clocked feedback high-pass",
+        description="hpf_clocked.txt holds irf, the up quad's current into rf_p less that into rf_n,"
+        " for a differential test current on the I pair at two offsets.",
+    )
+    highpass_bench.set_defaults(measure=clocked_highpass)
+    highpass_bench.add_argument("--offsets-mhz", type=float, nargs=2, default=[10, 60],
+                                help="offsets of the test current (default 10 60)")
+    highpass_bench.add_argument("--test-ua", type=float, default=5, help="test current on each side (default 5)")
+    highpass_bench.add_argument("--start-ns", type=float, default=150, help="window start (default 150)")
+    highpass_bench.add_argument("--stop-ns", type=float, default=250, help="window stop (default 250)")
     return top
 
 
