@@ -1,8 +1,8 @@
 // Real-number model of the Cobafer receiver. The loop equations follow sections IV-A and IV-B
 // of the active feedback receiver paper: a forward transconductor into a current-commutating
 // quad and TIA, and a feedback transconductor whose current the HPF passes back through the
-// up quad onto the RF node. Block parameters come from a file of "name value" lines, which the
-// model bench writes from block simulations at one corner.
+// up quad onto the RF node. Block parameters come from a file of "name value" lines, which is
+// written from block simulations at one corner.
 module cobafer_rx;
   import cobafer_complex::*;
 
@@ -12,18 +12,40 @@ module cobafer_rx;
   localparam real A_MIX = 0.450158;
 
   // Block parameters
-  real gm_lna;      // S, one LNA unit
-  real gm_fb;       // S, one feedback unit
-  real divider;     // input coupling division, the same for both units
+  real gm_lna;      // S, one LNA unit from the port, input divider included
+  real gm_fb;       // S, one feedback unit, input divider included
   real rf;          // Ohm, TIA feedback resistor
   real a_tia;       // TIA inverter voltage gain
   real f_tia;       // Hz, TIA transimpedance pole
-  real r_sw;        // Ohm, down-quad switch
+  real r_sw;        // Ohm, quad switch
   real r_o;         // Ohm, RF node resistance
   real c_o;         // F, RF node capacitance
-  real share_hpf;   // share of feedback current that the HPF passes on
-  real f_hpf;       // Hz, effective zero of the switched HPF
-  real open_loss;   // forward loss from the idle up quad when the loop is open
+  real share_hpf;   // share of feedback current that the clocked HPF passes on
+  real f_hpf;       // Hz, zero of the clocked HPF
+  real r_x_off;     // Ohm, HPF node resistance with the feedback units off
+  real c_hpf;       // F, HPF series capacitor
+  real lead;        // s, LO of the up quad ahead of that of the down quad
+
+  int loaded;
+
+  task automatic set(input string name, input real value);
+    // Icarus cannot use strings as case labels
+    if (name == "gm_lna") gm_lna = value;
+    else if (name == "gm_fb") gm_fb = value;
+    else if (name == "rf") rf = value;
+    else if (name == "a_tia") a_tia = value;
+    else if (name == "f_tia") f_tia = value;
+    else if (name == "r_sw") r_sw = value;
+    else if (name == "r_o") r_o = value;
+    else if (name == "c_o") c_o = value;
+    else if (name == "share_hpf") share_hpf = value;
+    else if (name == "f_hpf") f_hpf = value;
+    else if (name == "r_x_off") r_x_off = value;
+    else if (name == "c_hpf") c_hpf = value;
+    else if (name == "lead") lead = value;
+    else $fatal(1, "cobafer_rx: unknown parameter %s", name);
+    loaded++;
+  endtask
 
   task automatic load(input string path);
     int fd, n;
@@ -31,25 +53,14 @@ module cobafer_rx;
     real value;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cobafer_rx: cannot open %s", path);
+    loaded = 0;
     while (!$feof(fd)) begin
       n = $fscanf(fd, "%s %f\n", name, value);
       if (n != 2) $fatal(1, "cobafer_rx: unreadable line in %s", path);
-      // Icarus cannot use strings as case labels
-      if (name == "gm_lna") gm_lna = value;
-      else if (name == "gm_fb") gm_fb = value;
-      else if (name == "divider") divider = value;
-      else if (name == "rf") rf = value;
-      else if (name == "a_tia") a_tia = value;
-      else if (name == "f_tia") f_tia = value;
-      else if (name == "r_sw") r_sw = value;
-      else if (name == "r_o") r_o = value;
-      else if (name == "c_o") c_o = value;
-      else if (name == "share_hpf") share_hpf = value;
-      else if (name == "f_hpf") f_hpf = value;
-      else if (name == "open_loss") open_loss = value;
-      else $fatal(1, "cobafer_rx: unknown parameter %s in %s", name, path);
+      set(name, value);
     end
     $fclose(fd);
+    if (loaded != 13) $fatal(1, "cobafer_rx: %s sets %0d of the 13 parameters", path, loaded);
   endtask
 
   // TIA transimpedance with finite inverter gain
@@ -62,40 +73,72 @@ module cobafer_rx;
     return r_sw + 2.0 * A_MIX * A_MIX * rf / (1.0 + a_tia);
   endfunction
 
-  // Share of the RF node current that reaches the quad, at F_LO + offset
+  // LNA output and the off switches at F_LO + offset
+  function automatic cx_t z_o(input real offset);
+    return cdiv(cx(r_o, 0.0), cx(1.0, 2.0 * PI * (F_LO + offset) * r_o * c_o));
+  endfunction
+
+  // Idle up quad with the feedback units off: the HPF capacitor into the HPF node
+  function automatic cx_t z_up_idle(input real offset);
+    cx_t z_y;
+    z_y = cx(r_x_off, -1.0 / (2.0 * PI * offset * c_hpf));
+    return cadd(cx(r_sw, 0.0), cscale(z_y, 2.0 * A_MIX * A_MIX));
+  endfunction
+
+  function automatic cx_t parallel(input cx_t a, input cx_t b);
+    return cdiv(cmul(a, b), cadd(a, b));
+  endfunction
+
+  // Share of the RF node current that reaches the down quad
   function automatic cx_t k_rf(input real offset);
-    cx_t z_o;
-    z_o = cdiv(cx(r_o, 0.0), cx(1.0, 2.0 * PI * (F_LO + offset) * r_o * c_o));
-    return cdiv(z_o, cadd(z_o, cx(z_rf(), 0.0)));
+    return cdiv(z_o(offset), cadd(z_o(offset), cx(z_rf(), 0.0)));
+  endfunction
+
+  function automatic cx_t k_rf_open(input real offset);
+    cx_t z;
+    z = parallel(z_o(offset), z_up_idle(offset));
+    return cdiv(z, cadd(z, cx(z_rf(), 0.0)));
   endfunction
 
   function automatic cx_t h_hpf(input real offset);
-    return cdiv(cx(0.0, offset / f_hpf), cx(1.0, offset / f_hpf));
+    return cscale(cdiv(cx(0.0, offset / f_hpf), cx(1.0, offset / f_hpf)), share_hpf);
   endfunction
 
-  // Forward gain, port voltage to differential I output (eq. 1, loop open)
+  // Turn of the loop from the lead of the up quad's LO
+  function automatic cx_t correction();
+    return cx($cos(2.0 * PI * F_LO * lead), $sin(2.0 * PI * F_LO * lead));
+  endfunction
+
+  // Forward gain, port voltage to differential I output (eq. 1 with the loop open)
   function automatic cx_t a_forward(input real offset);
-    return cscale(cmul(k_rf(offset), z_tia(offset)), A_MIX * gm_lna * divider);
+    return cscale(cmul(k_rf(offset), z_tia(offset)), A_MIX * gm_lna);
   endfunction
 
   // Loop gain through I and Q (eq. 4)
   function automatic cx_t loop_gain(input real offset);
-    return cscale(cmul(cmul(k_rf(offset), z_tia(offset)), h_hpf(offset)),
-                  2.0 * A_MIX * A_MIX * gm_fb * divider * share_hpf);
+    return cscale(cmul(cmul(cmul(k_rf(offset), z_tia(offset)), h_hpf(offset)), correction()),
+                  2.0 * A_MIX * A_MIX * gm_fb);
   endfunction
 
-  // Loop gain without HPF and TIA pole, To of eq. 13
+  // To of eq. 13, the loop gain at the LO without the HPF
   function automatic real t_zero();
-    return 2.0 * A_MIX * A_MIX * gm_fb * divider * share_hpf * rf * a_tia / (1.0 + a_tia)
-           * cabs(k_rf(0.0));
+    return 2.0 * A_MIX * A_MIX * gm_fb * share_hpf * cabs(cmul(k_rf(0.0), z_tia(0.0)));
+  endfunction
+
+  // Turn of the loop gain at the LO, in degrees
+  function automatic real loop_turn_deg();
+    cx_t t;
+    t = cmul(k_rf(0.0), correction());
+    return 180.0 / PI * $atan2(im(t), re(t));
   endfunction
 
   function automatic real gain_closed_db(input real offset);
     return db(cabs(cdiv(a_forward(offset), cadd(cx(1.0, 0.0), loop_gain(offset)))));
   endfunction
 
+  // Feedback units off, so the up quad only loads the RF node
   function automatic real gain_open_db(input real offset);
-    return db(cabs(a_forward(offset)) * open_loss);
+    return db(cabs(cmul(k_rf_open(offset), z_tia(offset))) * A_MIX * gm_lna);
   endfunction
 
   // Peak closed-loop gain inside the channel, the reference of the edges
@@ -123,7 +166,7 @@ module cobafer_rx;
 
   // Out-of-channel limit for an unbounded loop (eqs. 6 and 7)
   function automatic real out_of_channel_db(input real offset);
-    return db(gm_lna / (gm_fb * 2.0 * A_MIX * share_hpf * cabs(h_hpf(offset))));
+    return db(gm_lna / (gm_fb * 2.0 * A_MIX * cabs(h_hpf(offset))));
   endfunction
 
 endmodule
