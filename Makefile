@@ -3,7 +3,7 @@
 PYTHON ?= python3
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
-.PHONY: setup test measure-test model signoff typical clean
+.PHONY: setup test measure-test model signoff typical centre crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
@@ -37,6 +37,31 @@ typical:
 
 typical-%:
 	signoff sim signoff/cobafer.toml $* --corner typical -j 1
+
+# Design runs outside CI, on benches/design.toml
+# signoff sim exits with 1 on a missed row, which is what a crossing is run to find, so the
+# scripts check that every figure they need is there instead.
+DESIGN = benches/design.toml
+LOCKED_CORNERS = typical,slow_cold,slow_hot,fast_cold
+CROSSINGS = $(shell sed -n 's/^name = "\([sf][sf]_[a-z]*_[a-z]*_[a-z]*\)"/\1/p' $(DESIGN) | paste -sd,)
+CENTRE_BENCHES = units tia_ac lo_chain rf_node hpf_clocked
+CROSSING_BENCHES = $(CENTRE_BENCHES) cm_loop vgate_loop rx_open rx_closed rx_step
+DESIGN_JOBS ?= 6
+
+# Block benches through the loop equations at the four corners
+centre: build/model/centre
+	mkdir -p build/centre
+	-signoff sim $(DESIGN) $(CENTRE_BENCHES) --corner $(LOCKED_CORNERS) --samples 0 -j $(DESIGN_JOBS) \
+	  --out build/centre/sim > build/centre/sim.txt
+	$(PYTHON) model/centre.py build/centre/sim.txt build/centre
+
+# Every bench at the sixteen crossed corners, written up in doc/crossings.md
+crossings: build/model/centre
+	mkdir -p build/crossings
+	-signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(DESIGN_JOBS) \
+	  --out build/crossings/sim > build/crossings/sim.txt
+	$(PYTHON) model/crossings.py build/crossings/sim.txt build/crossings > build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 build/model/centre: $(MODEL_SOURCES) model/centre_tb.sv
 	mkdir -p build/model

@@ -1,10 +1,13 @@
 * Feedback high-pass of one I or Q pair of Cobafer
 .subckt hpf x_p x_n y_p y_n vdd vss
 
-* differential R
+* differential R, common mode sensed at its midpoint
 xrp x_p middle vss rppd w=1u l=5.6u b=0
-* 1.5 kOhm each side, midpoint read by rx_closed as the common mode of x
+* 1.5 kOhm each side
 xrn x_n middle vss rppd w=1u l=5.6u b=0
+xcsp x_p middle cap_cmim w=21.6u l=21.6u
+* 0.7 pF across each R, so that the shunt gates still follow the common mode at 1 GHz
+xcsn x_n middle cap_cmim w=21.6u l=21.6u
 
 * series C into the up quad
 xcp x_p y_p cap_cmim w=56.2u l=56.2u
@@ -13,24 +16,13 @@ xcp x_p y_p cap_cmim w=56.2u l=56.2u
 xcn x_n y_n cap_cmim w=56.2u l=56.2u
 
 * common-mode shunt
-* Each node carries a diode-connected inverter and an inverter driven from the other node, the
-* common-mode load of Nauta's transconductor. For common mode both are diodes, with no sense
-* network and so no lag up to the loop's peak at 200 to 500 MHz. For the differential signal
-* their gm cancel and leave their output conductance, the differential load of a shunt whose
-* gates sit at a common-mode node.
-xndp x_p x_p vss vss sg13_lv_nmos w=53u l=0.3u ng=53
-* 36 mS a node for common mode, 2.3 mA at typical, keeps cm_loop at most 0.46 at every crossing
-xpdp x_p x_p vdd vdd sg13_lv_pmos w=106u l=0.3u ng=53
-xncp x_p x_n vss vss sg13_lv_nmos w=54u l=0.3u ng=54
-* One finger more than the diode. Its gm cancels the output conductance of the 23 fingers
-* beyond the former 84, so the differential resistance at x stays within -1 to +5% of the
-* former one at every corner and crossing (.ac of the node with its feedback units).
-* The cancelling pair makes that resistance depend on the match of diode and cross devices,
-* 2.3% one sigma in 40 mismatch draws at typical against 0.2% with gates at the midpoint.
-xpcp x_p x_n vdd vdd sg13_lv_pmos w=108u l=0.3u ng=54
-xndn x_n x_n vss vss sg13_lv_nmos w=53u l=0.3u ng=53
-xpdn x_n x_n vdd vdd sg13_lv_pmos w=106u l=0.3u ng=53
-xncn x_n x_p vss vss sg13_lv_nmos w=54u l=0.3u ng=54
-xpcn x_n x_p vdd vdd sg13_lv_pmos w=108u l=0.3u ng=54
+* Each inverter takes its gate from the midpoint, so it sinks the common-mode current of
+* its node and does not see the differential signal. The common-mode loop through the up
+* quad is positive, and this shunt keeps most of that current out of it.
+xsnp x_p middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
+* 28 mS, twice the feedback unit, which keeps the common-mode loop below 0.75 (cm_loop.sp)
+xspp x_p middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
+xsnn x_n middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
+xspn x_n middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
 
 .ends hpf

@@ -83,3 +83,15 @@ TIA loop's phase margin fell to 33 to 50 degrees at fast_cold and its crossing r
 TIA's own second pole near 1 GHz. Between 10 MHz and 1 GHz the TIA pair's common-mode
 transimpedance is one over its loop transconductance, so the in-band transimpedance and the
 crossing move together. The injectors were left at 8 fingers.
+
+Cross-coupled shunt compressed the in-channel signal
+----------------------------------------------------
+With the cross-coupled common-mode shunt, rx_closed at typical read the +1 MHz gain 1.1 dB
+higher with its eight in-channel tones at -55 dBm than at -65 dBm, and its channel fit left
+0.25 dB rms. The HPF nodes carry the in-channel signal times gm_F R_x, about 6.6, because the
+HPF blocks it there, so these tones swing each node by about 0.3 V. The shunt's extra cross
+finger cancels the output conductance of the other 106 fingers at small signal, but that
+conductance falls with the drain voltage, and a DC sweep of the node read its differential
+resistance 15% low at 0.15 V a side, against 4% for the midpoint-driven shunt. The
+midpoint-driven shunt is back, which reads 0.03 dB rms and the same gains at -55 dBm as the
+cross-coupled shunt at -65 dBm.
