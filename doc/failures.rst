@@ -93,5 +93,5 @@ HPF blocks it there, so these tones swing each node by about 0.3 V. The shunt's 
 finger cancels the output conductance of the other 106 fingers at small signal, but that
 conductance falls with the drain voltage, and a DC sweep of the node read its differential
 resistance 15% low at 0.15 V a side, against 4% for the midpoint-driven shunt. The
-midpoint-driven shunt is back, which reads 0.03 dB rms and the same gains at -55 dBm as the
-cross-coupled shunt at -65 dBm.
+midpoint-driven shunt is back. It reads 0.03 dB rms at -55 dBm, and gains within 0.15 dB of the
+cross-coupled shunt at -65 dBm (rx_closed at typical, schematic, on both shunts).
