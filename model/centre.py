@@ -24,12 +24,13 @@ def read_sim(path):
             continue
         bench, corner, pairs = match.groups()
         values = {}
+        # A figure printed more than once comes as "first and N more", which no row here reads.
         for pair in pairs.split(", "):
             name, _, value = pair.partition("=")
             try:
                 values[name] = float(value)
             except ValueError:
-                raise CentreError(f"{path}: {bench} at {corner} printed {pair!r}") from None
+                values[name] = None
         figures.setdefault(corner, {})[bench] = values
     if not figures:
         raise CentreError(f"{path} holds no figures of signoff sim")
@@ -39,10 +40,10 @@ def read_sim(path):
 def parameters(blocks, corner):
     """Model parameters of one corner from its block figures"""
     def figure(bench, name):
-        try:
-            return blocks[bench][name]
-        except KeyError:
-            raise CentreError(f"no {bench}.{name} at {corner}") from None
+        value = blocks.get(bench, {}).get(name)
+        if value is None:
+            raise CentreError(f"no single value of {bench}.{name} at {corner}")
+        return value
 
     phases = [figure("lo_chain", f"ron_{phase}") for phase in (0, 90, 180, 270)]
     return {
