@@ -44,7 +44,7 @@ typical-%:
 DESIGN = benches/design.toml
 LOCKED_CORNERS = typical,slow_cold,slow_hot,fast_cold
 CROSSINGS = $(shell sed -n 's/^name = "\([sf][sf]_[a-z]*_[a-z]*_[a-z]*\)"/\1/p' $(DESIGN) | paste -sd,)
-CENTRE_BENCHES = units tia_ac lo_chain rf_node hpf_clocked
+CENTRE_BENCHES = units tia_ac lo_chain rf_node rotation hpf_clocked
 CROSSING_BENCHES = $(CENTRE_BENCHES) cm_loop vgate_loop rx_open rx_closed rx_step
 DESIGN_JOBS ?= 6
 

@@ -11,7 +11,7 @@ xlna_p rf_p rfnode_p vdd vss lna_gm
 xlna_n rf_n rfnode_n vdd vss lna_gm
 
 * down quad
-xdown rfnode_p rfnode_n tia_ip tia_in tia_qp tia_qn g0 g90 g180 g270 vss mixer_quad
+xdown rfnode_p rfnode_n tia_ip tia_in tia_qp tia_qn down0 down90 down180 down270 vss mixer_quad
 
 * feedback units
 xfb_ip fb_ip x_ip vbias_gm en enb vdd vss gm_fb
@@ -22,19 +22,24 @@ xfb_qn fb_qn x_qn vbias_gm en enb vdd vss gm_fb
 * up quad
 * Each IF pair is swapped, because the TIA and the feedback unit both invert and the
 * differential loop must be negative.
-xup rfnode_p rfnode_n y_in y_ip y_qn y_qp g0 g90 g180 g270 vss mixer_quad
+xup rfnode_p rfnode_n y_in y_ip y_qn y_qp up0 up90 up180 up270 vss mixer_quad
 
 * last LO stage
-xlo d0 d90 d180 d270 g0 g90 g180 g270 vgate vdd vss lo_driver
+xlo d0 d90 d180 d270 up0 up90 up180 up270 down0 down90 down180 down270 vgate vdd vss lo_driver
 
 * estimated wire loads, until the core is drawn
 xwrp rfnode_p vss cparasitic c=40f
 xwrn rfnode_n vss cparasitic c=40f
 * 20 fF of wire and 20 fF of MIM bottom plate on each RF node
-xwg0 g0 vss cparasitic c=30f
-xwg90 g90 vss cparasitic c=30f
-xwg180 g180 vss cparasitic c=30f
-xwg270 g270 vss cparasitic c=30f
+* 15 fF of gate wire on each quad's gate node
+xwu0 up0 vss cparasitic c=15f
+xwu90 up90 vss cparasitic c=15f
+xwu180 up180 vss cparasitic c=15f
+xwu270 up270 vss cparasitic c=15f
+xwd0 down0 vss cparasitic c=15f
+xwd90 down90 vss cparasitic c=15f
+xwd180 down180 vss cparasitic c=15f
+xwd270 down270 vss cparasitic c=15f
 xwxip x_ip vss cparasitic c=10f
 xwxin x_in vss cparasitic c=10f
 xwxqp x_qp vss cparasitic c=10f

@@ -11,6 +11,7 @@ xcore rf_p rf_n tia_ip tia_in tia_qp tia_qn if_ip if_in if_qp if_qn
 
 xtia_i tia_ip tia_in if_ip if_in vcm_if vdd vss tia
 xtia_q tia_qp tia_qn if_qp if_qn vcm_if vdd vss tia
+xrotation if_ip if_in if_qp if_qn tia_ip tia_in tia_qp tia_qn vss rotation
 
 xhpf_i x_ip x_in y_ip y_in vdd vss hpf
 xhpf_q x_qp x_qn y_qp y_qn vdd vss hpf

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-BLOCKS = ["units", "tia_ac", "lo_chain", "rf_node", "hpf_clocked"]
+BLOCKS = ["units", "tia_ac", "lo_chain", "rf_node", "rotation", "hpf_clocked"]
 LOOP_FIGURES = ["t_zero", "loop_turn_deg", "gain_in_channel_db", "gain_open_db", "gain50_db", "rejection_db",
                 "edge_low_mhz", "edge_high_mhz", "tilt_db", "limit50_db"]
 
@@ -46,6 +46,9 @@ def parameters(blocks, corner):
         return value
 
     phases = [figure("lo_chain", f"ron_{phase}") for phase in (0, 90, 180, 270)]
+    # The cross current meets the TIA's own closed-loop transimpedance, rf a/(1 + a)
+    gain = figure("tia_ac", "inverter_gain")
+    rotation = figure("tia_ac", "rf_ohm") / figure("rotation", "r_cross_ohm") * gain / (1.0 + gain)
     return {
         "gm_lna": figure("units", "gm_lna_ms") * 1e-3,
         "gm_fb": figure("units", "gm_fb_ms") * 1e-3,
@@ -59,6 +62,7 @@ def parameters(blocks, corner):
         "f_hpf": figure("hpf_clocked", "hpf_zero_mhz") * 1e6,
         "r_x_off": figure("hpf_clocked", "r_x_off"),
         "c_hpf": figure("hpf_clocked", "c_hpf"),
+        "rotation": rotation,
         "lead": figure("lo_chain", "lead_ps") * 1e-12,
     }
 

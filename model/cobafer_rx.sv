@@ -24,6 +24,7 @@ module cobafer_rx;
   real f_hpf;       // Hz, zero of the clocked HPF
   real r_x_off;     // Ohm, HPF node resistance with the feedback units off
   real c_hpf;       // F, HPF series capacitor
+  real rotation;    // share k of the other IF pair into each TIA input
   real lead;        // s, LO of the up quad ahead of that of the down quad
 
   int loaded;
@@ -42,6 +43,7 @@ module cobafer_rx;
     else if (name == "f_hpf") f_hpf = value;
     else if (name == "r_x_off") r_x_off = value;
     else if (name == "c_hpf") c_hpf = value;
+    else if (name == "rotation") rotation = value;
     else if (name == "lead") lead = value;
     else $fatal(1, "cobafer_rx: unknown parameter %s", name);
     loaded++;
@@ -60,12 +62,23 @@ module cobafer_rx;
       set(name, value);
     end
     $fclose(fd);
-    if (loaded != 13) $fatal(1, "cobafer_rx: %s sets %0d of the 13 parameters", path, loaded);
+    if (loaded != 14) $fatal(1, "cobafer_rx: %s sets %0d of the 14 parameters", path, loaded);
   endtask
 
-  // TIA transimpedance with finite inverter gain
+  // Rotation network: each TIA input takes k of the other pair's output, so I + jQ turns by
+  // atan(k) and grows by sqrt(1 + k^2)
+  function automatic cx_t turn();
+    return cx(1.0, rotation);
+  endfunction
+
+  // Turn of the loop from the lead of the up quad's LO
+  function automatic cx_t correction();
+    return cx($cos(2.0 * PI * F_LO * lead), $sin(2.0 * PI * F_LO * lead));
+  endfunction
+
+  // TIA transimpedance with finite inverter gain, the other pair's share included
   function automatic cx_t z_tia(input real offset);
-    return cdiv(cx(rf * a_tia / (1.0 + a_tia), 0.0), cx(1.0, offset / f_tia));
+    return cmul(cdiv(cx(rf * a_tia / (1.0 + a_tia), 0.0), cx(1.0, offset / f_tia)), turn());
   endfunction
 
   // RF impedance seen through the down quad (eq. 3), I and Q both
@@ -104,10 +117,6 @@ module cobafer_rx;
     return cscale(cdiv(cx(0.0, offset / f_hpf), cx(1.0, offset / f_hpf)), share_hpf);
   endfunction
 
-  // Turn of the loop from the lead of the up quad's LO
-  function automatic cx_t correction();
-    return cx($cos(2.0 * PI * F_LO * lead), $sin(2.0 * PI * F_LO * lead));
-  endfunction
 
   // Forward gain, port voltage to differential I output (eq. 1 with the loop open)
   function automatic cx_t a_forward(input real offset);
@@ -128,7 +137,7 @@ module cobafer_rx;
   // Turn of the loop gain at the LO, in degrees
   function automatic real loop_turn_deg();
     cx_t t;
-    t = cmul(k_rf(0.0), correction());
+    t = cmul(cmul(k_rf(0.0), turn()), correction());
     return 180.0 / PI * $atan2(im(t), re(t));
   endfunction
 

@@ -32,12 +32,12 @@ Rlo180 src180 lo_180 50
 Rlo270 src270 lo_270 50
 
 Xbuffer lo_0 lo_90 lo_180 lo_270 d0 d90 d180 d270 vcm_if vgate vdd_buffer 0 lo_buffer
-Xdriver d0 d90 d180 d270 g0 g90 g180 g270 vgate vdd_driver 0 lo_driver
+* g are the down quad's gates, u the up quad's
+Xdriver d0 d90 d180 d270 u0 u90 u180 u270 g0 g90 g180 g270 vgate vdd_driver 0 lo_driver
 
 * Down quad with a 10 mV probe on rf_p, up quad without
-* Each IF pin of the down quad meets rf_p through one switch per phase. Its current, less
-* the current of the same pin of the up quad, is the probe current of that switch alone,
-* because the charge the gate edges inject is the same in both quads.
+* The difference of the two pins of an IF pair carries the probe current of the phase that
+* is on, while the charge that the gate edges inject, the same on both pins, cancels.
 Vprobe probe hold 10m
 Xdown rf_p rf_n if_ip if_in if_qp if_qn g0 g90 g180 g270 0 mixer_quad
 Rrf_p rf_p probe 50
@@ -46,7 +46,7 @@ Rif_ip if_ip hold 50
 Rif_in if_in hold 50
 Rif_qp if_qp hold 50
 Rif_qn if_qn hold 50
-Xup up_rf_p up_rf_n up_if_ip up_if_in up_if_qp up_if_qn g0 g90 g180 g270 0 mixer_quad
+Xup up_rf_p up_rf_n up_if_ip up_if_in up_if_qp up_if_qn u0 u90 u180 u270 0 mixer_quad
 Rup_rf_p up_rf_p hold 50
 Rup_rf_n up_rf_n hold 50
 Rup_if_ip up_if_ip hold 50
@@ -111,17 +111,17 @@ let down_180p = v(g180) - (v(rf_p) + v(if_in) - abs(v(rf_p) - v(if_in)))/2
 let down_180n = v(g180) - (v(rf_n) + v(if_ip) - abs(v(rf_n) - v(if_ip)))/2
 let down_270p = v(g270) - (v(rf_p) + v(if_qn) - abs(v(rf_p) - v(if_qn)))/2
 let down_270n = v(g270) - (v(rf_n) + v(if_qp) - abs(v(rf_n) - v(if_qp)))/2
-let up_0p = v(g0) - (v(up_rf_p) + v(up_if_ip) - abs(v(up_rf_p) - v(up_if_ip)))/2
-let up_0n = v(g0) - (v(up_rf_n) + v(up_if_in) - abs(v(up_rf_n) - v(up_if_in)))/2
-let up_90p = v(g90) - (v(up_rf_p) + v(up_if_qp) - abs(v(up_rf_p) - v(up_if_qp)))/2
-let up_90n = v(g90) - (v(up_rf_n) + v(up_if_qn) - abs(v(up_rf_n) - v(up_if_qn)))/2
-let up_180p = v(g180) - (v(up_rf_p) + v(up_if_in) - abs(v(up_rf_p) - v(up_if_in)))/2
-let up_180n = v(g180) - (v(up_rf_n) + v(up_if_ip) - abs(v(up_rf_n) - v(up_if_ip)))/2
-let up_270p = v(g270) - (v(up_rf_p) + v(up_if_qn) - abs(v(up_rf_p) - v(up_if_qn)))/2
-let up_270n = v(g270) - (v(up_rf_n) + v(up_if_qp) - abs(v(up_rf_n) - v(up_if_qp)))/2
+let up_0p = v(u0) - (v(up_rf_p) + v(up_if_ip) - abs(v(up_rf_p) - v(up_if_ip)))/2
+let up_0n = v(u0) - (v(up_rf_n) + v(up_if_in) - abs(v(up_rf_n) - v(up_if_in)))/2
+let up_90p = v(u90) - (v(up_rf_p) + v(up_if_qp) - abs(v(up_rf_p) - v(up_if_qp)))/2
+let up_90n = v(u90) - (v(up_rf_n) + v(up_if_qn) - abs(v(up_rf_n) - v(up_if_qn)))/2
+let up_180p = v(u180) - (v(up_rf_p) + v(up_if_in) - abs(v(up_rf_p) - v(up_if_in)))/2
+let up_180n = v(u180) - (v(up_rf_n) + v(up_if_ip) - abs(v(up_rf_n) - v(up_if_ip)))/2
+let up_270p = v(u270) - (v(up_rf_p) + v(up_if_qn) - abs(v(up_rf_p) - v(up_if_qn)))/2
+let up_270n = v(u270) - (v(up_rf_n) + v(up_if_qp) - abs(v(up_rf_n) - v(up_if_qp)))/2
 wrdata lo_stress.txt down_0p down_0n down_90p down_90n down_180p down_180n down_270p down_270n up_0p up_0n up_90p up_90n up_180p up_180n up_270p up_270n
 
-linearize v(lo_0) v(g0) v(g90) v(g180) v(g270) v(vgate) v(vcm_if) v(trip) v(xbuffer.vthresh) v(rf_p) v(up_rf_p) v(if_ip) v(up_if_ip) v(if_qp) v(up_if_qp) v(if_in) v(up_if_in) v(if_qn) v(up_if_qn) i(Vbuffer) i(Vdriver)
+linearize v(lo_0) v(g0) v(g90) v(g180) v(g270) v(u0) v(u90) v(u180) v(u270) v(vgate) v(vcm_if) v(trip) v(xbuffer.vthresh) v(rf_p) v(rf_n) v(up_rf_p) v(if_ip) v(up_if_ip) v(if_qp) v(up_if_qp) v(if_in) v(up_if_in) v(if_qn) v(up_if_qn) i(Vbuffer) i(Vdriver)
 let period = 1/2.4g
 let step = time[1] - time[0]
 let per = floor(period/step + 0.5)
@@ -133,12 +133,15 @@ let t = time[first,last]
 let omega = 2*pi/period
 let vdd_level = vecmax(v(lo_0))
 
-* Switch conductance from rf_p to each IF pin
-let probe_rf = v(rf_p) - v(up_rf_p)
-let g_0 = (v(if_ip) - v(up_if_ip))/50/(probe_rf - v(if_ip) + v(up_if_ip))
-let g_90 = (v(if_qp) - v(up_if_qp))/50/(probe_rf - v(if_qp) + v(up_if_qp))
-let g_180 = (v(if_in) - v(up_if_in))/50/(probe_rf - v(if_in) + v(up_if_in))
-let g_270 = (v(if_qn) - v(up_if_qn))/50/(probe_rf - v(if_qn) + v(up_if_qn))
+* Switch conductance of each phase, from the difference of its IF pair
+* Phase 0 joins rf_p to if_ip and rf_n to if_in, phase 180 crosses them.
+let probe_rf = v(rf_p) - v(rf_n)
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+let g_0 = if_i/50/(probe_rf - if_i)
+let g_90 = if_q/50/(probe_rf - if_q)
+let g_180 = -if_i/50/(probe_rf + if_i)
+let g_270 = -if_q/50/(probe_rf + if_q)
 
 * On-time is the share of the period with the gate above vcm_if plus the switch threshold.
 * The centre of each pulse train is the phase of its first harmonic.
@@ -158,6 +161,26 @@ foreach phase 0 90 180 270
   let index = floor(offset/step + 0.5)
   let ron_$phase = 4/(g[index] + g[index+per] + g[index+2*per] + g[index+3*per])
 end
+
+* Up quad's gates, and their lead on the down quad's, centre to centre
+foreach phase 0 90 180 270
+  let gate = v(u$phase)[first,last]
+  let on = gate gt $level
+  let on_up_$phase = mean(on)
+  let centre_up_$phase = ph(mean(on*cos(omega*t)) + j(mean(on*sin(omega*t))))/(2*pi)
+  let high_up_$phase = vecmax(gate)
+end
+let lead = vector(4)
+let shift = centre_0 - centre_up_0
+let lead[0] = (shift - floor(shift + 0.5))*period*1e12
+let shift = centre_90 - centre_up_90
+let lead[1] = (shift - floor(shift + 0.5))*period*1e12
+let shift = centre_180 - centre_up_180
+let lead[2] = (shift - floor(shift + 0.5))*period*1e12
+let shift = centre_270 - centre_up_270
+let lead[3] = (shift - floor(shift + 0.5))*period*1e12
+let lead_ps = mean(lead)
+let lead_spread_ps = vecmax(lead) - vecmin(lead)
 
 * Edges of the phase 0 gate between 20% and 80% of its swing
 let gate = v(g0)[first,last]
@@ -205,9 +228,12 @@ let vcm_if_level = mean(v(vcm_if)[first,last])
 let vcm_shift_mv = (vcm_if_level - mean(v(trip)[first,last]))*1e3
 let gate_high = high_0
 let gate_low = low_0
-foreach phase 90 180 270
+foreach phase 0 90 180 270
   if high_$phase > gate_high
     let gate_high = high_$phase
+  end
+  if high_up_$phase > gate_high
+    let gate_high = high_up_$phase
   end
   if low_$phase < gate_low
     let gate_low = low_$phase
@@ -219,6 +245,12 @@ echo "on_time_0 = $&on_0"
 echo "on_time_90 = $&on_90"
 echo "on_time_180 = $&on_180"
 echo "on_time_270 = $&on_270"
+echo "on_time_up_0 = $&on_up_0"
+echo "on_time_up_90 = $&on_up_90"
+echo "on_time_up_180 = $&on_up_180"
+echo "on_time_up_270 = $&on_up_270"
+echo "lead_ps = $&lead_ps"
+echo "lead_spread_ps = $&lead_spread_ps"
 echo "overlap_0_90 = $&overlap_0_90"
 echo "overlap_90_180 = $&overlap_90_180"
 echo "overlap_180_270 = $&overlap_180_270"
