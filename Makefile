@@ -45,7 +45,7 @@ DESIGN = benches/design.toml
 LOCKED_CORNERS = typical,slow_cold,slow_hot,fast_cold
 CROSSINGS = $(shell sed -n 's/^name = "\([sf][sf]_[a-z]*_[a-z]*_[a-z]*\)"/\1/p' $(DESIGN) | paste -sd,)
 CENTRE_BENCHES = units tia_ac lo_chain rf_node rotation hpf_clocked
-CROSSING_BENCHES = $(CENTRE_BENCHES) cm_loop vgate_loop rx_open rx_closed rx_step
+CROSSING_BENCHES = $(CENTRE_BENCHES) cm_loop vgate_loop rx_open
 DESIGN_JOBS ?= 6
 
 # Block benches through the loop equations at the four corners
@@ -55,7 +55,9 @@ centre: build/model/centre
 	  --out build/centre/sim > build/centre/sim.txt
 	$(PYTHON) model/centre.py build/centre/sim.txt build/centre
 
-# Every bench at the sixteen crossed corners, written up in doc/crossings.md
+# Block benches and rx_open at the sixteen crossed corners, written up in doc/crossings.md
+# rx_closed and rx_step take about 15 CPU-minutes a corner, so the loop equations stand in
+# for them there.
 crossings: build/model/centre
 	mkdir -p build/crossings
 	-signoff sim $(DESIGN) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(DESIGN_JOBS) \

@@ -5,15 +5,15 @@
 
 .subckt rotation if_ip if_in if_qp if_qn tia_ip tia_in tia_qp tia_qn vss
 * I from Q
-xrip if_qn tia_ip vss rppd w=1u l=30.2u b=0
-* 7.8 kOhm, k = Rf/Rx = 0.5
-xcip if_qn tia_ip cap_cmim w=20.5u l=20.5u
-* 0.64 pF, k times Cf, so that k holds up to the TIA pole
-xrin if_qp tia_in vss rppd w=1u l=30.2u b=0
-xcin if_qp tia_in cap_cmim w=20.5u l=20.5u
+xrip if_qn tia_ip vss rppd w=1u l=26.9u b=0
+* 7.0 kOhm, k = Rf/Rx = 0.56
+xcip if_qn tia_ip cap_cmim w=21.7u l=21.7u
+* 0.71 pF, k times Cf, so that k holds up to the TIA pole
+xrin if_qp tia_in vss rppd w=1u l=26.9u b=0
+xcin if_qp tia_in cap_cmim w=21.7u l=21.7u
 * Q from I, crossed
-xrqp if_ip tia_qp vss rppd w=1u l=30.2u b=0
-xcqp if_ip tia_qp cap_cmim w=20.5u l=20.5u
-xrqn if_in tia_qn vss rppd w=1u l=30.2u b=0
-xcqn if_in tia_qn cap_cmim w=20.5u l=20.5u
+xrqp if_ip tia_qp vss rppd w=1u l=26.9u b=0
+xcqp if_ip tia_qp cap_cmim w=21.7u l=21.7u
+xrqn if_in tia_qn vss rppd w=1u l=26.9u b=0
+xcqn if_in tia_qn cap_cmim w=21.7u l=21.7u
 .ends rotation

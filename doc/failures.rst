@@ -95,3 +95,29 @@ conductance falls with the drain voltage, and a DC sweep of the node read its di
 resistance 15% low at 0.15 V a side, against 4% for the midpoint-driven shunt. The
 midpoint-driven shunt is back. It reads 0.03 dB rms at -55 dBm, and gains within 0.15 dB of the
 cross-coupled shunt at -65 dBm (rx_closed at typical, schematic, on both shunts).
+
+LO delay of two inverters overshot the turn
+-------------------------------------------
+The first channel centring fed the down quad's driver from two small inverters behind the
+up quad's, to turn the loop gain back by delaying the down quad's LO. A short transient of
+the LO buffer, the split driver and both quads read a lead of 69 ps at typical, and still
+41 ps with fanout-one stages, against the 20 to 30 ps that the turn asks for. Two inverter
+delays cannot come under about 40 ps here, and one alone inverts the pulse.
+
+A weak stage collapsed the down quad's pulse
+--------------------------------------------
+With one inverter per quad between the LO buffer and the drivers, a down-quad inverter at
+fanout 3.3 lagged the up quad's by 25 ps at typical, but at slow_hot it no longer finished
+its edges within the 104 ps pulse. The down gates peaked at 1.35 V against 1.53 V, their
+on-time fell from 24% to 17%, and the lag shrank to 19 ps. A series transmission gate
+failed the same way. The lag now comes from a weaker down driver alone (0.4 of the up
+driver), which keeps both on-times within 1% of each other.
+
+Rotation network alone widened the spread of the turn
+-----------------------------------------------------
+The rotation network alone with k = 0.66 read the settled Q/I angle of rx_step at -6.1 deg
+at fast_cold and +5.7 deg at slow_hot, a spread of 11.8 deg against the 8.1 deg of the turn
+it cancels. The cross current enters the TIA input, where it divides between the TIA's
+closed-loop input impedance Rf/(1 + a) and the quad side, and Rf/(1 + a) is largest at
+slow_hot, where the turn is largest. The weaker down driver's lead, which grows as the MOS
+slows, takes back part of that spread.
