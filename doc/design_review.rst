@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan of Cobafer was reviewed against the specification before design work, and again
-by a second reading. Each finding below names the failing case, its severity, the fix or
+The plan of Cobafer was reviewed against the specification before design work, again by a
+second reading, and the first cut of the circuit was reviewed once it closed the loop. Each finding below names the failing case, its severity, the fix or
 the reason for none, and the test or run that covers it. A finding whose part is not built
 yet stands on the pending list (signoff/pending) until it is.
 
@@ -32,7 +32,7 @@ First review
      - A common-mode shunt at the feedback outputs (cells/hpf.spice) and a common-mode loop
        in each TIA pair (cells/tia.spice). See also case 4 of the second review.
      - cm_loop.sp (peak of the common-mode loop gain on the schematic, 0.59 at typical
-       and 0.71 at slow_cold); rx_step_cm; startup
+       and 0.73 at slow_cold); the common-mode step of rx_step; startup
    * - 3
      - Two self-biased blocks set the RF node, so a 30 mV trip-point difference drove the
        feedback units to a rail.
@@ -48,7 +48,7 @@ First review
      - measure/step.py reads the fast part against the creep fitted just after it and the
        raw response against its settled value, and reports the larger.
      - tests/test_step.py (10% and 30% on a 70 ns creep, both readings winning in turn, and
-       a creep of two time constants); rx_step, rx_step_cm
+       a creep of two time constants); rx_step
    * - 5
      - gain_open came to 15 to 16 dB, because the input divider, the idle up quad and the
        TIA's finite gain were left out.
@@ -128,11 +128,81 @@ Second review
        record ended before the final value.
      - held, fixed
      - Both readings of first-review case 4, and 600 ns of record after the step.
-     - tests/test_step.py; rx_step and rx_step_cm run 900 ns
+     - tests/test_step.py; rx_step, whose one run now carries both steps with 600 ns of
+       record after them
    * - 4
      - A TIA common-mode loop with a gain of 75 cannot be stable through the 40 MHz TIA pole.
      - held, fixed
      - The common-mode shunt at the feedback outputs takes most of the common-mode current,
        and each TIA pair needs only a loop gain of 10 to 21, with 60 to 76 degrees of phase
        margin (tia_ac.sp).
-     - cm_loop.sp; tia_ac.sp and tia_step.sp; rx_step_cm
+     - cm_loop.sp; tia_ac.sp; the common-mode step of rx_step
+
+Review of the first cut
+-----------------------
+
+The first cut was read with its netlists, benches and a full sign-off run, and its RF node,
+common-mode loop, LO chain and supply current were run again as blocks. Each finding names
+what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The RF node pole turns the loop gain by about 20 degrees at fLO, so the channel leans
+       below the LO by 2.3 to 3.4 dB at 2 MHz and its upper edge sits near 1.1 to 1.6 MHz.
+     - high
+     - A rotation network (cells/rotation.spice) feeds k = 0.56 of each IF pair into the
+       other pair's TIA inputs, and the down quad's LO driver is 0.4 of the up quad's, so
+       its LO lags by 8.7 to 11 ps and follows the MOS corner. rx_closed now reads the tilt
+       at 0.24 to 0.82 dB and both edges at 1.8 to 2.6 MHz. The settled Q/I angle still
+       reaches 5.2 deg at slow_hot, listed as pending.
+     - the project's rows qi_angle, channel_tilt, edge_low_transistors and
+       edge_high_transistors; the RF node bench rf_node and the rotation bench feed
+       `make centre`
+   * - 2
+     - To follows gm Rf, and the kit's resistor and MIM corners move on their own, which
+       widens the edges and gain_50m over the crossed corners.
+     - high
+     - Held by the centre on the locked corners. A constant-gm reference was weighed and
+       not built, because the 0.1 V it needs under the unit costs a third of the unit's gm
+       at ss and -40 C (doc/design.md, section "Design centre").
+     - `make crossings`, recorded in doc/crossings.md
+   * - 3
+     - CI needed 318 CPU-minutes, about twice what a 2-core machine finishes in 120
+       minutes.
+     - high
+     - One step run carries both steps, rx_closed reads its tones from 150 ns and rx_open
+       from 80 ns, each shortening with a comparison run recorded in its deck.
+     - the CPU time of .ci/run, recorded in the README
+   * - 4
+     - The common-mode loop peaks at 0.47 to 0.75 where its phase crosses zero.
+     - medium
+     - Not fixed yet. The cures tried cost the HPF nodes' linearity or the TIA's input
+       impedance (doc/failures.rst).
+     - the project's row cm_loop_peak, listed as pending
+   * - 5
+     - gain_open read 15.06 dB at slow_hot.
+     - high
+     - Rf 3.9 kOhm and 40 um switches. rx_open reads 16.47 dB at slow_hot, below the 1 dB
+       of margin aimed at, listed as pending.
+     - gain_open, and the fault fb_en_inverted now that gain_open holds
+   * - 6
+     - The TIA and vgate loops were judged only outside the sign-off, and benches/block_run
+       kept its own corner table.
+     - medium
+     - The block benches run under signoff with rows of the project's own, and block_run
+       is gone.
+     - tia_cm_phase_margin, vgate_phase_margin, cm_loop_peak, switch_vgs
+   * - 7
+     - The switch gates reach 1.64 to 1.67 V at ss, -40 C and 1.26 V.
+     - low
+     - None needed, since an on switch has its source and drain near vcm_if. The LO bench
+       prints the worst gate-to-source voltage of every switch of both quads.
+     - switch_vgs and switch_vgs_steady of lo_chain

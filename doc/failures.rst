@@ -45,7 +45,7 @@ could slew the 0.6 pF compensation capacitor, which returned to vdd and so held 
 device off at power-up. The capacitor now returns to vss, and on the schematic vgate is
 within 20 mV of its final value 17 ns after the supply ramp at slow_cold. The gates peak at
 1.55 V from power-up, where the late vgate had let the first pulses reach 1.72 V, above the
-1.65 V that thin oxide allows (benches/blocks/lo_start.sp). rx_open now reads its tones from 200 to
+1.65 V that thin oxide allows (benches/blocks/lo_chain.sp). rx_open then read its tones from 200 to
 300 ns.
 
 Overshoot read from a misplaced plateau

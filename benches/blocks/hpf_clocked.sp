@@ -23,7 +23,8 @@ rlo90 lo90_source lo_90 50
 rlo180 lo180_source lo_180 50
 rlo270 lo270_source lo_270 50
 xlo lo_0 lo_90 lo_180 lo_270 d0 d90 d180 d270 vcm_if vgate vdd vss lo_buffer
-xdriver d0 d90 d180 d270 g0 g90 g180 g270 vgate vdd vss lo_driver
+* u are the up quad's gates, g the down quad's
+xdriver d0 d90 d180 d270 u0 u90 u180 u270 g0 g90 g180 g270 vgate vdd vss lo_driver
 xbias fb_en en enb vbias_gm vcm_if vdd vss bias
 
 * RF nodes, LNA units from a matched port
@@ -38,6 +39,7 @@ cwire_n rfnode_n 0 40f
 xdown rfnode_p rfnode_n tia_ip tia_in tia_qp tia_qn g0 g90 g180 g270 vss mixer_quad
 xtia_i tia_ip tia_in if_ip if_in vcm_if vdd vss tia
 xtia_q tia_qp tia_qn if_qp if_qn vcm_if vdd vss tia
+xrotation if_ip if_in if_qp if_qn tia_ip tia_in tia_qp tia_qn vss rotation
 rload_i if_ip if_in 10k
 rload_q if_qp if_qn 10k
 cload_ip if_ip 0 1p
@@ -52,7 +54,7 @@ xfb_qp vcm_if x_qp vbias_gm en enb vdd vss gm_fb
 xfb_qn vcm_if x_qn vbias_gm en enb vdd vss gm_fb
 xhpf_i x_ip x_in y_ip y_in vdd vss hpf
 xhpf_q x_qp x_qn y_qp y_qn vdd vss hpf
-xup up_p up_n y_in y_ip y_qn y_qp g0 g90 g180 g270 vss mixer_quad
+xup up_p up_n y_in y_ip y_qn y_qp u0 u90 u180 u270 vss mixer_quad
 vsense_p up_p rfnode_p 0
 vsense_n up_n rfnode_n 0
 
@@ -66,7 +68,7 @@ itest_n60 x_in 0 dc 0 sin(0 5u 60meg)
 iprobe_p 0 y_ip dc 0 ac 0.5
 iprobe_n y_in 0 dc 0 ac 0.5
 
-.save i(vsense_p) i(vsense_n) v(g0) v(vdd) v(y_ip) v(y_in)
+.save i(vsense_p) i(vsense_n) v(u0) v(vdd) v(y_ip) v(y_in)
 .tran 2p 250n 0 5p
 
 .control
@@ -86,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 15
 let irf = i(vsense_p) - i(vsense_n)
-let gate = v(g0)
+let gate = v(u0)
 wrdata hpf_clocked.txt irf gate
 .endc
 .end

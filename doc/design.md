@@ -13,15 +13,19 @@ the differential loop must be negative.
 
 | Block | File | Circuit | Size at typical |
 |---|---|---|---|
-| LNA unit | cells/lna_gm.spice | inverter 62/124 um, L 0.3 um, Cc 3 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 14.7 mS from the port at 2.4 GHz, 1.22 mA |
-| Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 3 pF with 3.2 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 14.3 mS at 1 MHz |
-| Quads | cells/mixer_quad.spice | 8 NMOS 52 um, L 0.13 um | 30.8 Ohm on |
-| Last LO stage | cells/lo_driver.spice | inverter 38/76 um per phase, 0.83 pF MIM into the gates, 3.2 kOhm to vgate | gate 0.45 to 1.47 V |
-| LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.1 mA with the last stage |
-| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.0 kOhm, Cf 1.27 pF, common-mode loop per pair | 37 MHz pole, 4.6 mA a pair |
-| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 6.6 pF in series, common-mode shunt 84/168 um per side | 2.5 MHz channel edge |
+| LNA unit | cells/lna_gm.spice | inverter 62/124 um, L 0.3 um, Cc 4.5 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 15.3 mS, 1.22 mA |
+| Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 4.5 pF with 2.1 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 15.1 mS at 1 MHz |
+| Quads | cells/mixer_quad.spice | 8 NMOS 40 um, L 0.13 um | 36 Ohm on (down quad) |
+| Last LO stage | cells/lo_driver.spice | per phase an up-quad inverter 30/60 um and a down-quad inverter 12/24 um, each with 0.42 pF MIM into its gates and 6.4 kOhm to vgate | down quad 8.7 ps behind the up quad |
+| LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.0 mA with the last stage |
+| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.9 kOhm, Cf 1.27 pF, common-mode loop per pair | 29 MHz pole, 4.6 mA a pair |
+| Rotation network | cells/rotation.spice | 7.0 kOhm with 0.71 pF from each IF pin into a TIA input of the other pair | k = 0.56 |
+| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 4.7 pF in series, common-mode shunt 84/168 um per side | channel edges 2.1 and 2.3 MHz |
 | Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
-| Core and top | cells/rf_core.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
+| Core and top | cells/rf_core.spice, cells/rx_netlist.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
+
+The figures at typical come from the block benches (units, lo_chain, tia_ac, rotation) and
+rx_closed, run with signoff sim on the schematic.
 
 Every self-biased node sits at the trip point of its own inverter, about 0.54 V at
 typical. The RF node and the TIA inputs sit at the TIA's trip point, the TIA outputs at
@@ -48,9 +52,43 @@ differential one (tia_ac.sp on the schematic, fast_cold to slow_hot).
 
 benches/blocks/cm_loop.sp reads the common-mode loop gain in .ac, with each quad replaced by
 its average conductance (G_sw/4 between every RF node and every IF node), which holds for
-the common mode well below the LO. On the schematic the loop peaks at 0.59 (typical), 0.71 (slow_cold) and
-0.47 (fast_cold), where its phase crosses zero near 200 to 500 MHz. That is above the
-band of the TIA's common-mode loop, so the shunt alone sets it there.
+the common mode well below the LO. On the schematic the loop peaks at 0.61 (typical), 0.73
+(slow_cold) and 0.49 (fast_cold), where its phase crosses zero near 200 to 500 MHz (signoff
+sim of cm_loop). That is above the band of the TIA's common-mode loop, so the shunt alone
+sets it there, and its gates follow only about two thirds of the common mode at those
+frequencies. The project's row asks for at most 0.5, which is not met yet and stands on the
+pending list.
+
+## Channel centring
+
+The RF node is the LNA unit's output through Co against the off switches of both quads and
+40 fF of wire. benches/blocks/rf_node.sp reads it in .ac at fLO as 939 Ohm against 367 fF at
+typical, 632 Ohm to 1.49 kOhm over the corners. Its pole turns the loop gain by 18 to 26
+degrees at fLO, more as the MOS slows, because the quad and TIA impedance that it meets
+grows. A turned loop gain leans the channel: in the first cut the gain at -2 MHz stood 2.3
+to 3.4 dB above the gain at +2 MHz.
+
+Two parts turn it back. The rotation network feeds k = Rf/Rx = 0.56 of each IF pair's
+output into the other pair's TIA inputs, which turns I + jQ by a fixed angle, since Rf and
+Rx are both rppd and Cf and Cx both MIM. The cross current divides at the TIA input between
+the TIA's closed-loop input impedance and the quad side, so the angle that it buys falls at
+slow_hot, where the turn is largest. The down quad's LO driver is 0.4 of the up quad's, so
+its gates lag by 8.7 ps at typical and 11.1 ps at slow_hot (lo_chain), and this lag grows
+as the MOS slows.
+
+| Corner | Settled Q/I angle (rx_step) | Tilt +2/-2 MHz | Edge below | Edge above | Gain at +50 MHz |
+|---|---|---|---|---|---|
+| typical | 1.1 deg at k = 0.5 | 0.24 dB | 2.14 MHz | 2.26 MHz | -1.00 dB |
+| slow_cold | 4.2 deg at k = 0.5 | 0.24 dB | 1.91 MHz | 1.80 MHz | -3.52 dB |
+| slow_hot | 5.2 deg | 0.67 dB | 2.44 MHz | 2.09 MHz | -3.12 dB |
+| fast_cold | -4.8 deg | 0.82 dB | 2.09 MHz | 2.55 MHz | 2.12 dB |
+
+All figures are transistor figures of the schematic from signoff sim at k = 0.56, except
+where the angle names k = 0.5. The edges come from a first-order loop with a turned gain
+fitted to the tones at +1 and at +-2, +-3 and +-4 MHz of rx_closed, with 0.003 to 0.055 dB
+rms. The angle's spread of 10 degrees over the corners leaves no k that holds both slow_hot
+and fast_cold within 5 degrees, so qi_angle stays on the pending list. The tilt meets its
+1 dB at every corner.
 
 ## Design centre
 
