@@ -9,7 +9,9 @@ I-, Q+, Q-), each an inverter with Rf and Cf. Four feedback units, the same unit
 behind the same Cc, sense the TIA outputs. Their current goes into the HPF node, where
 R_hpf takes the wanted channel and C_hpf passes the rest to the up quad. The up quad is the
 down quad with each IF pair swapped, because the TIA and the feedback unit both invert and
-the differential loop must be negative.
+the differential loop must be negative. A rotation network between the two TIA pairs and a
+down-quad LO that lags the up quad's turn the loop gain back at fLO (section "Channel
+centring").
 
 | Block | File | Circuit | Size at typical |
 |---|---|---|---|
@@ -94,46 +96,42 @@ and fast_cold within 5 degrees, so qi_angle stays on the pending list. The tilt 
 
 The centre was chosen with the loop equations of model/cobafer_rx.sv, which follow
 sections IV-A and IV-B of the active feedback receiver paper with the I and Q round trip
-(2 A_mix^2 = 0.405), the RF node impedance Zo(w) and the finite TIA gain. `make centre`
-runs benches/blocks/units.sp at each corner and feeds the units' figures, the TIA and quad
-figures of their block benches and the passives moved by the kit's corner spreads to the
-equations.
+(2 A_mix^2 = 0.405), the RF node impedance Zo(w), the finite TIA gain, the rotation network
+and the lead of the up quad's LO. `make centre` runs the block benches of the schematic at
+the four corners (units, tia_ac, lo_chain, rf_node, rotation and hpf_clocked, the last a
+clocked transient of the HPF with the up quad that reads its share and zero) and feeds
+their figures to the equations.
 
-| Corner | Trip point | LNA gm at the port | Feedback gm | Unit current |
-|---|---|---|---|---|
-| typical | 0.540 V | 14.7 mS | 14.3 mS | 1.22 mA |
-| slow_cold | 0.533 V | 10.1 mS | 9.5 mS | 0.48 mA |
-| slow_hot | 0.520 V | 10.0 mS | 9.4 mS | 0.77 mA |
-| fast_cold | 0.564 V | 21.6 mS | 21.6 mS | 2.08 mA |
+| Corner | To | Turn | Open gain at +20 MHz | Gain at +50 MHz | Rejection | Edge below | Edge above | Tilt +2/-2 MHz |
+|---|---|---|---|---|---|---|---|---|
+| typical | 19.0 | 4.5 deg | 24.25 dB | 2.75 dB | 23.42 dB | 1.99 MHz | 2.28 MHz | 0.59 dB |
+| slow_cold | 15.1 | 2.8 deg | 20.88 dB | 0.76 dB | 22.45 dB | 1.74 MHz | 1.90 MHz | 0.36 dB |
+| slow_hot | 13.1 | -0.8 deg | 20.03 dB | 1.33 dB | 21.36 dB | 2.21 MHz | 2.16 MHz | -0.10 dB |
+| fast_cold | 23.6 | 7.9 deg | 27.82 dB | 5.04 dB | 24.17 dB | 1.99 MHz | 2.56 MHz | 1.07 dB |
 
-The unit at L = 0.3 um moves its gm by 0.68 to 1.47 over the corners, and the rppd of Rf
-by 0.89 to 1.11, so gm Rf spans 0.73 to 1.35. The edge fz/(1 + To) barely moves, because
-fz rises where To does (the fast corner has less R and C). The binding figures are therefore
-gain_open at the slow corners, which wants To high, and gain_50m at fast_cold, which
-approaches the out-of-channel limit 1/(2 A_mix s |H_hpf|) as To grows.
+These are figures of the loop equations, not of the transistors. Their edges fall within
+0.1 to 0.2 MHz of the fitted transistor edges (section "Channel centring"), but they read
+the open gain 3.1 to 3.6 dB and the gain at +50 MHz 2.9 to 4.5 dB above rx_open and rx_closed.
+That gap is open for the model bench to close, and the centre was set on the transistors.
 
-The run of `make centre` with the design values s = 0.85 and fz = 30 MHz gave:
+The unit at L = 0.3 um moves its gm by 0.68 to 1.49 over the corners, and the rppd of Rf by
+0.89 to 1.11, so To spans 13 to 24. The binding figures are gain_open at slow_hot, which
+wants To high, and gain_50m at fast_cold, which approaches the out-of-channel limit as To
+grows. On the schematic they read 16.47 dB (limit 16) and 2.12 dB (limit 3), so neither has
+the 1 dB of margin that the drawn core is to leave room for.
 
-| Corner | To | A0 | Gain at +20 MHz, open | Gain at +50 MHz, closed | Rejection | Edges below / above |
-|---|---|---|---|---|---|---|
-| typical | 13.1 | 24.9 dB | 22.4 dB | 2.83 dB | 20.7 dB | 2.27 / 1.75 MHz |
-| slow_cold | 9.4 | 22.2 dB | 19.3 dB | 2.34 dB | 18.7 dB | 2.55 / 1.94 MHz |
-| slow_hot | 9.3 | 22.2 dB | 19.2 dB | 2.33 dB | 18.6 dB | 2.55 / 1.86 MHz |
-| fast_cold | 18.1 | 27.4 dB | 25.3 dB | 3.44 dB | 22.6 dB | 2.08 / 1.68 MHz |
-
-These are figures of the loop equations with assumed s and fz, not of the transistors, and
-they predict that gain_50m fails at fast_cold by 0.4 dB. The transistor receiver reads
-lower gains at +50 MHz than the equations (results in the README), so the HPF share s and
-its switched zero must be read from a clocked transient of the HPF with the up quad before
-the model can stand for the transistors. That calibration belongs to the model bench,
-which is not built yet.
+A constant-gm reference would hold To over the MOS corners. It was weighed and not built:
+the reference and its mirror need about 0.1 V under the unit inverter, and the units bench
+reads the unit's gm at ss and -40 C as 10.1 mS at 1.14 V against 6.7 mS with 0.1 V less
+supply. That third of the gm would cost gain_open more at slow_cold than the reference wins
+back at fast_cold.
 
 ## Start-up
 
 The supply ramps in 20 ns. Each coupling capacitor settles through its bias resistor within
 the start-up limit: the LNA's Cc through 12 kOhm (40 ns), the feedback units' compensated
-divider through 2.6 kOhm (10 ns) and the LO gates through 3.2 kOhm (3 ns). vgate comes up
+divider through 2.6 kOhm (10 ns) and the LO gates through 6.4 kOhm (2.7 ns). vgate comes up
 with the supply, because the compensation capacitor of its replica loop returns to vss and
-so starts the pass device on (17 ns after the ramp at slow_cold, lo_start.sp). rx_closed
-reads the settling of every bias node: 10.6 to 31.8 ns after the supply reaches 90% in the
-CI run of commit 9aad265, on the schematic.
+so starts the pass device on (20 ns after the ramp at slow_cold, lo_chain.sp). rx_closed
+reads the settling of every bias node: 19 to 46 ns after the supply reaches 90% (signoff sim
+of rx_closed at the four corners, schematic, with the rotation network at k = 0.56).
