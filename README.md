@@ -23,30 +23,38 @@ rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
 
 ## Results
 
-All figures come from the schematic (every block as transistors, junction areas computed by
-the models, estimated wire loads) in the CI run of commit 9aad265 (`make test`, which runs
-`signoff run signoff/cobafer.toml` at the four corners of the specification). The RF core is
-not drawn yet, so no figure comes from an extracted layout, and the model rows have no
-bench yet.
+The figures below come from the schematic (every block as transistors, junction areas
+computed by the models, estimated wire loads), from `signoff sim signoff/cobafer.toml` of
+each receiver bench at the four corners of the specification on commit 87ad44d, which CI
+then ran whole. The RF core is not drawn yet, so no figure comes from an extracted layout,
+and the model rows have no bench yet.
 
 | Row | Limit | Worst value | Worst corner | Status |
 |---|---|---|---|---|
-| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 15.06 dB | slow_hot | unmet, pending (19.43 typical, 16.12 slow_cold, 23.14 fast_cold) |
-| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 0.49 dB | fast_cold | met |
-| s11 at fLO + 20 MHz | at most -10 dB | -14.94 dB | slow_cold | met |
-| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 21.36 dB | typical | met |
-| rejection, the same at every corner | at least 16 dB | 18.98 dB | slow_hot | met |
+| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.47 dB | slow_hot | met (20.96 typical, 17.53 slow_cold, 24.73 fast_cold) |
+| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.12 dB | fast_cold | met |
+| s11 at fLO + 20 MHz | at most -10 dB | -14.73 dB | fast_cold | met |
+| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 23.56 dB | typical | met |
+| rejection, the same at every corner | at least 16 dB | 21.66 dB | slow_hot | met |
 | supply_current, LO buffers included | at most 40 mA | 33.9 mA | typical | met |
-| startup, bias nodes within 20 mV | at most 250 ns | 31.8 ns | slow_cold | met |
-| overshoot, differential current step at the HPF | at most 20% | 0.47% | fast_cold | met |
-| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.58% | slow_hot | met |
-| channel_peak (the project's own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -0.43 dB | slow_hot | met |
+| startup, bias nodes within 20 mV | at most 250 ns | 45.6 ns | slow_cold | met |
+| overshoot, differential current step at the HPF | at most 20% | 1.1% | slow_hot | met |
+| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.79% | slow_hot | met |
+| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.48 dB | slow_hot | met |
+| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.82 dB | fast_cold | met |
+| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.80 MHz above the LO | slow_cold | met (1.80 to 2.55 MHz) |
+| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 5.24 deg | slow_hot | unmet, pending (-4.77 deg at fast_cold) |
+| cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.73 | slow_cold | unmet, pending |
+| tia_cm_phase_margin and vgate_phase_margin (own) | at least 45 deg | 58.7 deg (TIA) | fast_cold | met |
+| switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V | slow_cold | met |
 | rejection_model, edge_low, edge_high, iip3, model_agreement | as the specification sets them | | | not built, pending |
 | nf (stretch), DSB NF estimate at 2 MHz | at most 10 dB | | | not built |
 
-The channel leans below the LO: the gain at -2 MHz is 2.3 to 3.4 dB above the gain at
-+2 MHz at every corner, which is the tilt that the RF node pole gives the loop (section IV-B
-of the active feedback receiver paper). The model rows, once built, judge the two edges.
+The channel is centred by a rotation network between the IF pairs and a down-quad LO that
+lags the up quad's (doc/design.md, section "Channel centring"). gain_open at slow_hot and
+gain_50m at fast_cold hold their limits with 0.47 and 0.88 dB to spare, short of the 1 dB
+aimed at before the core is drawn, and that stands on the pending list. The crossed
+corners are in doc/crossings.md.
 
 ## Running it
 
@@ -61,8 +69,11 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `make setup typical` | installs the Python packages, then runs the receiver's four benches at the typical corner and prints their figures |
 | `make test` | the measurement tests, the model build and `signoff run` on every configuration in signoff/ (this is what CI runs) |
 
-Other targets: `make centre` runs the characterised units through the loop equations at the
-four corners, and `benches/block_run DECK CORNER` runs one block bench of benches/blocks/.
+Other targets: `make centre` runs the block benches through the loop equations at the
+four corners, and `make crossings` runs the block benches and rx_open at the sixteen
+crossed corners and writes doc/crossings.md. Both use benches/design.toml and run outside
+CI. One bench at one corner runs with `signoff sim signoff/cobafer.toml BENCH --corner
+CORNER`.
 
 The sign-off's logic items (a logic bench, the reset test, the OpenROAD flow and a logic
 fault) do not apply, because Cobafer has no clocked logic: fb_en is a static pin buffered
