@@ -28,9 +28,9 @@ rs t out 300
 
 * vgate's load: the last LO stage at rest and both quads, pins at vcm_if
 .subckt gate_load vgate vcm_if vdd vss
-xdriver vdd vdd vdd vdd g0 g90 g180 g270 vgate vdd vss lo_driver
+xdriver vdd vdd vdd vdd u0 u90 u180 u270 g0 g90 g180 g270 vgate vdd vss lo_driver
 xdown vcm_if vcm_if vcm_if vcm_if vcm_if vcm_if g0 g90 g180 g270 vss mixer_quad
-xup vcm_if vcm_if vcm_if vcm_if vcm_if vcm_if g0 g90 g180 g270 vss mixer_quad
+xup vcm_if vcm_if vcm_if vcm_if vcm_if vcm_if u0 u90 u180 u270 vss mixer_quad
 .ends gate_load
 
 vdd vdd 0 {vdd}
@@ -42,9 +42,9 @@ xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 * the cell itself, LO inputs at rest
 xv_cell vcm_cell vdd 0 vcm_source
 xbuffer 0 0 0 0 d0 d90 d180 d270 vcm_cell vgate_cell vdd 0 lo_buffer
-xdriver d0 d90 d180 d270 g0 g90 g180 g270 vgate_cell vdd 0 lo_driver
+xdriver d0 d90 d180 d270 u0 u90 u180 u270 g0 g90 g180 g270 vgate_cell vdd 0 lo_driver
 xdown vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell g0 g90 g180 g270 0 mixer_quad
-xup vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell g0 g90 g180 g270 0 mixer_quad
+xup vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell vcm_cell u0 u90 u180 u270 0 mixer_quad
 
 * copy 1 injects a voltage in series, copy 2 a current
 xv_1 vcm_1 vdd 0 vcm_source
