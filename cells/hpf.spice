@@ -5,9 +5,11 @@
 xrp x_p middle vss rppd w=1u l=5.6u b=0
 * 1.5 kOhm each side
 xrn x_n middle vss rppd w=1u l=5.6u b=0
-xcsp x_p middle cap_cmim w=21.6u l=21.6u
-* 0.7 pF across each R, so that the shunt gates still follow the common mode at 1 GHz
-xcsn x_n middle cap_cmim w=21.6u l=21.6u
+xcsp x_p middle cap_cmim w=26u l=26u
+* 1.0 pF across each R against about 1.35 pF of shunt gates, so the gates follow 0.7 of the
+* common mode at 300 MHz, where the common-mode loop peaks at slow_cold. The differential
+* signal sees this C too, and at 1.2 pF the share of hpf_clocked fell 3% at typical.
+xcsn x_n middle cap_cmim w=26u l=26u
 
 * series C into the up quad
 xcp x_p y_p cap_cmim w=56.2u l=56.2u
@@ -20,7 +22,8 @@ xcn x_n y_n cap_cmim w=56.2u l=56.2u
 * its node and does not see the differential signal. The common-mode loop through the up
 * quad is positive, and this shunt keeps most of that current out of it.
 xsnp x_p middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
-* 28 mS, twice the feedback unit, which keeps the common-mode loop below 0.75 (cm_loop.sp)
+* 28 mS, twice the feedback unit. Its output conductance is part of the HPF node's R, so a
+* change of size moves the channel edges.
 xspp x_p middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
 xsnn x_n middle vss vss sg13_lv_nmos w=84u l=0.3u ng=84
 xspn x_n middle vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
