@@ -14,21 +14,25 @@ xcf in cz cap_cmim w=29u l=29u
 * at typical, 220 Ohm slow and 68 Ohm fast. Keep it a MOS. A fixed resistor that helps the
 * slow corners lifts the fast corner's loop gain near 2 GHz.
 xrz cz vdd out vss sg13_lv_nmos w=28u l=0.3u ng=6
-* CM injector, 8 fingers
-xni in ctl vss vss sg13_lv_nmos w=8u l=0.3u ng=8
-xpi in ctl vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8
+* CM injector, 10 fingers
+xni in ctl vss vss sg13_lv_nmos w=10u l=0.3u ng=10
+* The output shunt of tia_cmfb lowers the pair's common-mode gain near the loop's crossing,
+* which leaves 54 degrees of margin at fast_cold with 10 fingers (tia_ac).
+xpi in ctl vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
 .ends tia_half
 
 .subckt tia_cmfb out_p out_n ctl ref vdd vss
 * CM sense, 20 kOhm each
 xrsp out_p cms vss rppd w=1u l=77.6u
 xrsn out_n cms vss rppd w=1u l=77.6u
-* sense bypass, 0.34 pF each
-xcsp out_p cms cap_cmim w=15u l=15u
-xcsn out_n cms cap_cmim w=15u l=15u
-* The 21 kOhm to vcm_if sets the resistive divider near the capacitive one (about 0.7),
+* sense bypass, 0.94 pF each
+xcsp out_p cms cap_cmim w=25u l=25u
+* The loop sees 0.92 of the output common mode above 20 MHz, against 0.75 with 0.34 pF.
+* Larger caps load the outputs and raise the TIA's input impedance at 60 MHz.
+xcsn out_n cms cap_cmim w=25u l=25u
+* The 62 kOhm to vcm_if sets the resistive divider near the capacitive one (about 0.91),
 * which removes a 20 MHz doublet and its slow step tail.
-xrl cms ref vss rppd w=1u l=80u
+xrl cms ref vss rppd w=1u l=240u
 * error inverter, its trip point is the reference
 xne ctl cms vss vss sg13_lv_nmos w=19u l=0.3u ng=19
 xpe ctl cms vdd vdd sg13_lv_pmos w=38u l=0.3u ng=19
@@ -38,6 +42,25 @@ xpd ctl gd vdd vdd sg13_lv_pmos w=10u l=0.3u ng=5
 * Gate resistor of the diode load, 1.1 kOhm. It makes the ctl node slightly inductive and
 * moves its pole up. At 2 kOhm the fast corner's gain margin falls from 8 to 6 dB.
 xrg ctl gd vss rppd w=1u l=4.2u
+
+* common-mode shunt at the outputs
+* Each output carries a diode-connected inverter and an inverter driven from the other
+* output. For common mode both are diodes, so they sink the outputs' common-mode current with
+* no sense network and cut the pair's common-mode transimpedance where the receiver's
+* common-mode loop peaks. For the differential signal their gm nearly cancel. The outputs
+* swing about 45 mV a side with rx_closed's tones, and the TIA's feedback holds them, so the
+* compression that ruled this form out at the HPF node does not arise here.
+xndp out_p out_p vss vss sg13_lv_nmos w=9u l=0.3u ng=9
+* 19 fingers a side, 1.7 mA for both pairs at typical
+xpdp out_p out_p vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
+xncp out_p out_n vss vss sg13_lv_nmos w=10u l=0.3u ng=10
+* One finger more than the diode. Its gm cancels the output conductance of the other 18, so
+* the differential transimpedance at 1 MHz stays within 0.3% of the TIA without the shunt.
+xpcp out_p out_n vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
+xndn out_n out_n vss vss sg13_lv_nmos w=9u l=0.3u ng=9
+xpdn out_n out_n vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
+xncn out_n out_p vss vss sg13_lv_nmos w=10u l=0.3u ng=10
+xpcn out_n out_p vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
 .ends tia_cmfb
 
 .subckt tia in_p in_n out_p out_n vcm_if vdd vss
