@@ -54,12 +54,18 @@ differential one (tia_ac.sp on the schematic, fast_cold to slow_hot).
 
 benches/blocks/cm_loop.sp reads the common-mode loop gain in .ac, with each quad replaced by
 its average conductance (G_sw/4 between every RF node and every IF node), which holds for
-the common mode well below the LO. On the schematic the loop peaks at 0.61 (typical), 0.73
-(slow_cold) and 0.49 (fast_cold), where its phase crosses zero near 200 to 500 MHz (signoff
-sim of cm_loop). That is above the band of the TIA's common-mode loop, so the shunt alone
-sets it there, and its gates follow only about two thirds of the common mode at those
-frequencies. The project's row asks for at most 0.5, which is not met yet and stands on the
-pending list.
+the common mode well below the LO. The loop peaks where its phase crosses zero, near 200
+to 500 MHz, above the band of the TIA's common-mode loop. There the HPF shunt's gates follow
+only part of the common mode, so a third measure cuts the loop at the TIA outputs: each
+output carries a diode-connected inverter and an inverter driven from the other output,
+which are both diodes for common mode and nearly cancel for the differential signal. The
+outputs swing only about 45 mV a side, so this form does not compress there as it did at
+the HPF nodes. The HPF sense bypass is 1.0 pF and the TIA's 0.94 pF.
+
+On the schematic the loop peaks at 0.44 at slow_cold and at 0.30 to 0.44 over the four
+corners, and at most 0.48 over the sixteen crossed corners (ss, -40 C, 1.14 V with bcs
+passives), with the TIA's common-mode loop keeping at least 54 degrees of phase margin
+(signoff sim of cm_loop and tia_ac at the corners and crossings).
 
 ## Channel centring
 
