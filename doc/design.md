@@ -20,9 +20,9 @@ centring").
 | Quads | cells/mixer_quad.spice | 8 NMOS 40 um, L 0.13 um | 36 Ohm on (down quad) |
 | Last LO stage | cells/lo_driver.spice | per phase an up-quad inverter 30/60 um and a down-quad inverter 12/24 um, each with 0.42 pF MIM into its gates and 6.4 kOhm to vgate | down quad 8.7 ps behind the up quad |
 | LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.0 mA with the last stage |
-| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.9 kOhm, Cf 1.27 pF, common-mode loop per pair | 29 MHz pole, 4.6 mA a pair |
+| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.9 kOhm, Cf 1.27 pF, a common-mode loop and a diode and cross common-mode shunt at the outputs per pair | 29 MHz pole, 5.5 mA a pair |
 | Rotation network | cells/rotation.spice | 7.0 kOhm with 0.71 pF from each IF pin into a TIA input of the other pair | k = 0.56 |
-| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint, 4.7 pF in series, common-mode shunt 84/168 um per side | channel edges 2.1 and 2.3 MHz |
+| HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint bypassed by 1.0 pF, 4.7 pF in series, common-mode shunt 84/168 um per side | channel edges 2.1 and 2.3 MHz |
 | Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
 | Core and top | cells/rf_core.spice, cells/rx_netlist.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
 
