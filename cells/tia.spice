@@ -1,5 +1,6 @@
 * IF transimpedance amplifier pair with common-mode feedback
 * Every inverter uses the unit's finger (1 um n, 2 um p, L 0.3 um), so all trip points track vcm_if.
+* Only the cross inverters of the output shunt carry one n finger more.
 
 .subckt tia_half in out ctl vdd vss
 * amplifier, 2 unit inverters
@@ -48,19 +49,23 @@ xrg ctl gd vss rppd w=1u l=4.2u
 * output. For common mode both are diodes, so they sink the outputs' common-mode current with
 * no sense network and cut the pair's common-mode transimpedance where the receiver's
 * common-mode loop peaks. For the differential signal their gm nearly cancel. The outputs
-* swing about 45 mV a side with rx_closed's tones, and the TIA's feedback holds them, so the
-* compression that ruled this form out at the HPF node does not arise here.
+* peak at about 40 mV a side with rx_closed's tones, far below the 0.15 V that compressed this
+* form at the HPF node, and a DC sweep of the pair reads its transimpedance 0.13% low at
+* 50 mV a side against 0.04% without the shunt.
 xndp out_p out_p vss vss sg13_lv_nmos w=9u l=0.3u ng=9
-* 19 fingers a side, 1.7 mA for both pairs at typical
+* 9 fingers, 1.6 mA for both pairs at typical with the cross inverters
 xpdp out_p out_p vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
 xncp out_p out_n vss vss sg13_lv_nmos w=10u l=0.3u ng=10
-* One finger more than the diode. Its gm cancels the output conductance of the other 18, so
-* the differential transimpedance at 1 MHz stays within 0.3% of the TIA without the shunt.
-xpcp out_p out_n vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
+* The cross inverter has one n finger more than the diode. Its gm cancels most of the output
+* conductance of the other 18 fingers, so the TIA's input impedance at 10 MHz stays within 3%
+* of the former TIA's and the in-channel gain with it. A whole extra inverter finger
+* overcancels at slow_cold (doc/failures.rst). The cross inverter's trip point sits low, and
+* the common-mode feedback takes up its extra 20 uA at typical.
+xpcp out_p out_n vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
 xndn out_n out_n vss vss sg13_lv_nmos w=9u l=0.3u ng=9
 xpdn out_n out_n vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
 xncn out_n out_p vss vss sg13_lv_nmos w=10u l=0.3u ng=10
-xpcn out_n out_p vdd vdd sg13_lv_pmos w=20u l=0.3u ng=10
+xpcn out_n out_p vdd vdd sg13_lv_pmos w=18u l=0.3u ng=9
 .ends tia_cmfb
 
 .subckt tia in_p in_n out_p out_n vcm_if vdd vss
