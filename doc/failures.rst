@@ -95,3 +95,51 @@ conductance falls with the drain voltage, and a DC sweep of the node read its di
 resistance 15% low at 0.15 V a side, against 4% for the midpoint-driven shunt. The
 midpoint-driven shunt is back. It reads 0.03 dB rms at -55 dBm, and gains within 0.15 dB of the
 cross-coupled shunt at -65 dBm (rx_closed at typical, schematic, on both shunts).
+
+Diode and cross devices beside the midpoint-driven shunt
+--------------------------------------------------------
+Half of each HPF node's shunt, 42 of its 84 fingers, was rebuilt as a diode-connected inverter
+and an inverter driven from the other node, 21 fingers each. This kept the current and the
+node's differential resistance, and the common-mode loop at slow_cold fell from 0.73 to 0.58
+(cm_loop.sp), because that half needs no sense. A DC sweep of the node with its feedback
+units at typical read the differential resistance 6.4% low at 0.15 V a side and 13% low at
+0.2 V, against 1.0% and 2.0% for the midpoint-driven shunt. The gates of these devices swing
+with the in-channel signal, and over 0.15 V an inverter's current is far from linear in its
+gate voltage, so the pair compresses even with equal fingers and no cancelling finger. The
+HPF shunt stays midpoint-driven, and the common-mode loop is now cut at the TIA outputs, which
+swing far less.
+
+Output shunt behind a capacitive sense
+--------------------------------------
+A midpoint-driven common-mode shunt of 21 fingers at each TIA output, with its gates at the
+CMFB sense node, cut the common-mode loop at slow_cold only from 0.73 to 0.66. Its gates
+doubled the load of the 0.34 pF bypass, and the divider passes only 0.73 of the output
+common mode. With the bypass at 2.6 pF, the divider at 0.95, 9-finger injectors and a 1.2 pF
+HPF bypass the loop read 0.44, but that bypass loads each output for the differential
+signal. It raised the real part of the TIA's input impedance at 60 MHz from 104 to 152 Ohm
+and cut the share of hpf_clocked at typical from 0.964 to 0.932. The output shunt is now a
+diode and cross pair, which needs no sense, and the bypass is 0.94 pF, which leaves that
+impedance at 119 Ohm.
+
+Output shunt that moved the in-channel gain
+-------------------------------------------
+With 10 diode and 10 cross fingers a side, the output conductance of the TIA output shunt
+raised the TIA's input impedance at 10 MHz by 14% at typical. rx_closed at typical read the
+in-channel gains up to 0.45 dB low, the rejection 0.48 dB low and the lower channel edge 6%
+high (with a 0.94 pF HPF bypass). One more cross inverter finger overcancels instead, because
+gm over output conductance is 32 at slow_cold against 27 at typical. That pair read the input
+impedance at 10 MHz 5% below the former TIA's, the gains up to 0.2 dB high, and the zero of
+hpf_clocked at slow_cold 4.8% low. The cross inverter now has one n finger more than the
+diode and no extra p finger. The input impedance at 10 MHz stays within 3% of the former
+TIA's, rx_closed reads the in-channel gains within 0.1 dB, and the zero at slow_cold is 4.0%
+low.
+
+Common-mode shunt at the HPF outputs
+------------------------------------
+A midpoint-driven shunt at the HPF outputs y, 11 fingers per node with its own 20 kOhm and
+1.2 pF sense, read the common-mode loop at slow_cold at 0.61 (cm_loop.sp). But every device
+at y loads the HPF outputs, whose impedance the idle up quad presents to the RF node, and the
+AC part of hpf_clocked at typical read their capacitance 6.9 pF against 4.7 pF and r_x_off
+5% high. A first sense that took its DC from the HPF midpoint made the shunt a
+transconductance from x to y below the sense corner, and the loop peaked at 1 MHz. No shunt
+sits at y.
