@@ -62,10 +62,10 @@ which are both diodes for common mode and nearly cancel for the differential sig
 outputs swing only about 45 mV a side, so this form does not compress there as it did at
 the HPF nodes. The HPF sense bypass is 1.0 pF and the TIA's 0.94 pF.
 
-On the schematic the loop peaks at 0.44 at slow_cold and at 0.30 to 0.44 over the four
-corners, and at most 0.48 over the sixteen crossed corners (ss, -40 C, 1.14 V with bcs
-passives), with the TIA's common-mode loop keeping at least 54 degrees of phase margin
-(signoff sim of cm_loop and tia_ac at the corners and crossings).
+On the schematic the loop peaks at 0.30 to 0.44 over the four corners (0.44 at slow_cold)
+and at most 0.48 over the sixteen crossed corners (ss, -40 C, 1.14 V with bcs passives),
+with the TIA's common-mode loop keeping at least 54 degrees of phase margin (signoff sim of
+cm_loop and tia_ac at the corners and crossings).
 
 ## Channel centring
 
