@@ -5,15 +5,15 @@
 
 .subckt rotation if_ip if_in if_qp if_qn tia_ip tia_in tia_qp tia_qn vss
 * I from Q
-xrip if_qn tia_ip vss rppd w=1u l=26.9u b=0
-* 7.0 kOhm, k = Rf/Rx = 0.56
-xcip if_qn tia_ip cap_cmim w=21.7u l=21.7u
-* 0.71 pF, k times Cf, so that k holds up to the TIA pole
-xrin if_qp tia_in vss rppd w=1u l=26.9u b=0
-xcin if_qp tia_in cap_cmim w=21.7u l=21.7u
+xrip if_qn tia_ip vss rppd w=1u l=28.2u b=0
+* 7.3 kOhm, k = Rf/Rx = 0.535
+xcip if_qn tia_ip cap_cmim w=21.2u l=21.2u
+* 0.68 pF, k times Cf, so that k holds up to the TIA pole
+xrin if_qp tia_in vss rppd w=1u l=28.2u b=0
+xcin if_qp tia_in cap_cmim w=21.2u l=21.2u
 * Q from I, crossed
-xrqp if_ip tia_qp vss rppd w=1u l=26.9u b=0
-xcqp if_ip tia_qp cap_cmim w=21.7u l=21.7u
-xrqn if_in tia_qn vss rppd w=1u l=26.9u b=0
-xcqn if_in tia_qn cap_cmim w=21.7u l=21.7u
+xrqp if_ip tia_qp vss rppd w=1u l=28.2u b=0
+xcqp if_ip tia_qp cap_cmim w=21.2u l=21.2u
+xrqn if_in tia_qn vss rppd w=1u l=28.2u b=0
+xcqn if_in tia_qn cap_cmim w=21.2u l=21.2u
 .ends rotation

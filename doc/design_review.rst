@@ -158,11 +158,11 @@ what covers it now.
      - The RF node pole turns the loop gain by about 20 degrees at fLO, so the channel leans
        below the LO by 2.3 to 3.4 dB at 2 MHz and its upper edge sits near 1.1 to 1.6 MHz.
      - high
-     - A rotation network (cells/rotation.spice) feeds k = 0.56 of each IF pair into the
+     - A rotation network (cells/rotation.spice) feeds k = 0.535 of each IF pair into the
        other pair's TIA inputs, and the down quad's LO driver is 0.4 of the up quad's, so
        its LO lags by 8.7 to 11 ps and follows the MOS corner. rx_closed now reads the tilt
        at 0.24 to 0.82 dB and both edges at 1.8 to 2.6 MHz. The settled Q/I angle still
-       reaches 5.2 deg at slow_hot, listed as pending.
+       reaches 5 to 6 deg at slow_hot and fast_cold, listed as pending.
      - the project's rows qi_angle, channel_tilt, edge_low_transistors and
        edge_high_transistors; the RF node bench rf_node and the rotation bench feed
        `make centre`
@@ -184,9 +184,10 @@ what covers it now.
    * - 4
      - The common-mode loop peaks at 0.47 to 0.75 where its phase crosses zero.
      - medium
-     - Not fixed yet. The cures tried cost the HPF nodes' linearity or the TIA's input
-       impedance (doc/failures.rst).
-     - the project's row cm_loop_peak, listed as pending
+     - A diode and cross common-mode shunt at each TIA output, a 1.0 pF HPF sense bypass
+       and a 0.94 pF TIA sense bypass. cm_loop reads 0.44 at slow_cold and at most 0.48
+       over the crossed corners.
+     - the project's row cm_loop_peak
    * - 5
      - gain_open read 15.06 dB at slow_hot.
      - high

@@ -21,7 +21,7 @@ centring").
 | Last LO stage | cells/lo_driver.spice | per phase an up-quad inverter 30/60 um and a down-quad inverter 12/24 um, each with 0.42 pF MIM into its gates and 6.4 kOhm to vgate | down quad 8.7 ps behind the up quad |
 | LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.0 mA with the last stage |
 | TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.9 kOhm, Cf 1.27 pF, a common-mode loop and a diode and cross common-mode shunt at the outputs per pair | 29 MHz pole, 5.5 mA a pair |
-| Rotation network | cells/rotation.spice | 7.0 kOhm with 0.71 pF from each IF pin into a TIA input of the other pair | k = 0.56 |
+| Rotation network | cells/rotation.spice | 7.3 kOhm with 0.68 pF from each IF pin into a TIA input of the other pair | k = 0.535 |
 | HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint bypassed by 1.0 pF, 4.7 pF in series, common-mode shunt 84/168 um per side | channel edges 2.1 and 2.3 MHz |
 | Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
 | Core and top | cells/rf_core.spice, cells/rx_netlist.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
@@ -46,9 +46,9 @@ for that reason (doc/failures.rst).
 
 Two measures hold it down. The HPF senses the common mode of its two nodes at the midpoint
 of the R_hpf pair and drives a shunt inverter on each node from there, so the shunt sinks
-the common-mode current and leaves the differential signal alone. A 0.7 pF MIM across each
-R_hpf keeps the shunt gates in step with the common mode above the 300 MHz that R_hpf and
-the gates would otherwise allow. Each TIA pair then carries a common-mode loop with a gain
+the common-mode current and leaves the differential signal alone. A 1.0 pF MIM across each
+R_hpf lets the shunt gates follow about 0.7 of the common mode at 300 MHz, where R_hpf and
+the gates alone would let them follow less. Each TIA pair then carries a common-mode loop with a gain
 of 10 to 21, which cuts its common-mode transimpedance at 35 MHz to 0.05 to 0.11 of the
 differential one (tia_ac.sp on the schematic, fast_cold to slow_hot).
 
@@ -76,7 +76,7 @@ degrees at fLO, more as the MOS slows, because the quad and TIA impedance that i
 grows. A turned loop gain leans the channel: in the first cut the gain at -2 MHz stood 2.3
 to 3.4 dB above the gain at +2 MHz.
 
-Two parts turn it back. The rotation network feeds k = Rf/Rx = 0.56 of each IF pair's
+Two parts turn it back. The rotation network feeds k = Rf/Rx = 0.535 of each IF pair's
 output into the other pair's TIA inputs, which turns I + jQ by a fixed angle, since Rf and
 Rx are both rppd and Cf and Cx both MIM. The cross current divides at the TIA input between
 the TIA's closed-loop input impedance and the quad side, so the angle that it buys falls at
@@ -91,8 +91,10 @@ as the MOS slows.
 | slow_hot | 5.2 deg | 0.67 dB | 2.44 MHz | 2.09 MHz | -3.12 dB |
 | fast_cold | -4.8 deg | 0.82 dB | 2.09 MHz | 2.55 MHz | 2.12 dB |
 
-All figures are transistor figures of the schematic from signoff sim at k = 0.56, except
-where the angle names k = 0.5. The edges come from a first-order loop with a turned gain
+All figures are transistor figures of the schematic from signoff sim at k = 0.56 before the
+common-mode fix, except where the angle names k = 0.5. With the common-mode fix the angle
+read 4.6 deg at slow_hot and -6.1 deg at fast_cold, and the tilt 1.01 dB at fast_cold, so k
+went to 0.535 to share the spread between the two sides. The edges come from a first-order loop with a turned gain
 fitted to the tones at +1 and at +-2, +-3 and +-4 MHz of rx_closed, with 0.003 to 0.055 dB
 rms. The angle's spread of 10 degrees over the corners leaves no k that holds both slow_hot
 and fast_cold within 5 degrees, so qi_angle stays on the pending list. The tilt meets its
