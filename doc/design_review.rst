@@ -161,8 +161,8 @@ what covers it now.
      - A rotation network (cells/rotation.spice) feeds k = 0.535 of each IF pair into the
        other pair's TIA inputs, and the down quad's LO driver is 0.4 of the up quad's, so
        its LO lags by 8.7 to 11 ps and follows the MOS corner. rx_closed now reads the tilt
-       at 0.24 to 0.82 dB and both edges at 1.8 to 2.6 MHz. The settled Q/I angle still
-       reaches 5 to 6 deg at slow_hot and fast_cold, listed as pending.
+       at 0.11 to 0.79 dB and both edges at 1.79 to 2.54 MHz. The settled Q/I angle still
+       reaches 6.4 deg at slow_hot, listed as pending.
      - the project's rows qi_angle, channel_tilt, edge_low_transistors and
        edge_high_transistors; the RF node bench rf_node and the rotation bench feed
        `make centre`
@@ -191,7 +191,7 @@ what covers it now.
    * - 5
      - gain_open read 15.06 dB at slow_hot.
      - high
-     - Rf 3.9 kOhm and 40 um switches. rx_open reads 16.47 dB at slow_hot, below the 1 dB
+     - Rf 3.9 kOhm and 40 um switches. rx_open reads 16.41 dB at slow_hot, below the 1 dB
        of margin aimed at, listed as pending.
      - gain_open, and the fault fb_en_inverted now that gain_open holds
    * - 6

@@ -24,37 +24,40 @@ rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
 ## Results
 
 The figures below come from the schematic (every block as transistors, junction areas
-computed by the models, estimated wire loads), from `signoff sim signoff/cobafer.toml` of
-each receiver bench at the four corners of the specification on commit 87ad44d, which CI
-then ran whole. The RF core is not drawn yet, so no figure comes from an extracted layout,
-and the model rows have no bench yet.
+computed by the models, estimated wire loads), in the CI run of commit ad4ac5f (`make test`,
+which runs `signoff run signoff/cobafer.toml` at the four corners of the specification). Its
+last line read SIGNOFF OPEN: everything that failed stands on the pending list. The RF core
+is not drawn yet, so no figure comes from an extracted layout, and the model rows have no
+bench yet.
 
 | Row | Limit | Worst value | Worst corner | Status |
 |---|---|---|---|---|
-| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.47 dB | slow_hot | met (20.96 typical, 17.53 slow_cold, 24.73 fast_cold) |
-| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.12 dB | fast_cold | met |
-| s11 at fLO + 20 MHz | at most -10 dB | -14.73 dB | fast_cold | met |
-| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 23.56 dB | typical | met |
-| rejection, the same at every corner | at least 16 dB | 21.66 dB | slow_hot | met |
-| supply_current, LO buffers included | at most 40 mA | 33.9 mA | typical | met |
-| startup, bias nodes within 20 mV | at most 250 ns | 45.6 ns | slow_cold | met |
-| overshoot, differential current step at the HPF | at most 20% | 1.1% | slow_hot | met |
-| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.79% | slow_hot | met |
-| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.48 dB | slow_hot | met |
-| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.82 dB | fast_cold | met |
-| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.80 MHz above the LO | slow_cold | met (1.80 to 2.55 MHz) |
-| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 5.24 deg | slow_hot | unmet, pending (-4.77 deg at fast_cold) |
-| cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.73 | slow_cold | unmet, pending |
-| tia_cm_phase_margin and vgate_phase_margin (own) | at least 45 deg | 58.7 deg (TIA) | fast_cold | met |
+| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.41 dB | slow_hot | met (20.91 typical, 17.56 slow_cold, 24.69 fast_cold) |
+| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.13 dB | fast_cold | met |
+| s11 at fLO + 20 MHz | at most -10 dB | -14.71 dB | fast_cold | met |
+| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 23.34 dB | typical | met |
+| rejection, the same at every corner | at least 16 dB | 21.33 dB | slow_hot | met |
+| supply_current, LO buffers included | at most 40 mA | 35.7 mA | typical | met |
+| startup, bias nodes within 20 mV | at most 250 ns | 33.5 ns | slow_cold | met |
+| overshoot, differential current step at the HPF | at most 20% | 6.2% | slow_hot | met |
+| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.76% | slow_hot | met |
+| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.41 dB | slow_hot | met |
+| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.79 dB | slow_hot | met |
+| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.79 MHz above the LO | slow_cold | met (1.79 to 2.54 MHz) |
+| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 6.40 deg | slow_hot | unmet, pending (0.19 typical, 3.13 slow_cold, 3.89 fast_cold) |
+| cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.44 | slow_cold | met |
+| tia_cm_phase_margin and vgate_phase_margin (own) | at least 45 deg | 53.9 deg (TIA) | fast_cold | met |
 | switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V | slow_cold | met |
+| units_m and units_gm3_ratio (stretch, 10 mismatch samples a corner) | no limit | m 1.021 to 1.042, gm3 ratio 0.61 to 1.24 | | printed |
 | rejection_model, edge_low, edge_high, iip3, model_agreement | as the specification sets them | | | not built, pending |
 | nf (stretch), DSB NF estimate at 2 MHz | at most 10 dB | | | not built |
 
-The channel is centred by a rotation network between the IF pairs and a down-quad LO that
-lags the up quad's (doc/design.md, section "Channel centring"). gain_open at slow_hot and
-gain_50m at fast_cold hold their limits with 0.47 and 0.88 dB to spare, short of the 1 dB
-aimed at before the core is drawn, and that stands on the pending list. The crossed
-corners are in doc/crossings.md.
+The fault fb_en_inverted is caught by gain_open. The channel is centred by a rotation
+network between the IF pairs and a down-quad LO that lags the up quad's (doc/design.md,
+section "Channel centring"), and the common-mode loop is cut at the TIA outputs (section
+"Common-mode control"). gain_open at slow_hot and gain_50m at fast_cold hold their limits
+with 0.41 and 0.87 dB to spare, short of the 1 dB aimed at before the core is drawn, and
+that stands on the pending list. The crossed corners are in doc/crossings.md.
 
 ## Running it
 
@@ -66,7 +69,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 | Command | What it does |
 |---|---|
-| `make setup typical` | installs the Python packages, then runs the receiver's four benches at the typical corner and prints their figures |
+| `make setup typical` | installs the Python packages, then runs every bench of signoff/cobafer.toml at the typical corner, two at a time, and prints their figures |
 | `make test` | the measurement tests, the model build and `signoff run` on every configuration in signoff/ (this is what CI runs) |
 
 Other targets: `make centre` runs the block benches through the loop equations at the
@@ -81,25 +84,27 @@ by two inverters in the bias cell.
 
 ## Run time
 
-The receiver is simulated whole, with the LO running, so every bench is a long transient.
-CPU time of each ngspice run at typical, read in the same CI run (eight runs at once on
-eight cores):
+The receiver is simulated whole, with the LO running, so every receiver bench is a long
+transient. The CI run of commit ad4ac5f on this eight-core machine took 35 minutes of wall
+time and 251 CPU-minutes (`time` of .ci/run: 249 min user, 2 min sys), with the runs of
+each bench side by side. The CPU time of each ngspice run, read from the process table
+during that run:
 
-| Bench | Simulated | CPU time at typical |
+| Bench | Simulated | CPU time a corner |
 |---|---|---|
-| rx_open | 300 ns | 6 min |
-| rx_closed | 1.3 us | 29 min |
-| rx_step | 900 ns | 20 min |
-| rx_step_cm | 900 ns | 20 min |
+| rx_closed | 1.15 us | 23 min |
+| rx_step | 750 ns | 18 to 19 min |
+| rx_open | 130 ns | about 3 min |
 
-The whole CI run took 54 minutes on eight cores (318 CPU-minutes), above the 30 minutes that
-CI aims at. rx_closed needs its 1.3 us because the +1 MHz tone is read over a whole
-microsecond after start-up, and each step bench needs 600 ns after its step to know the
-final value.
+That is above the 160 CPU-minutes that CI may spend on a two-core machine, and stands on
+the pending list. The comparison run recorded in benches/rx_step.sp read 6.2 CPU-minutes at
+typical, on the circuit of that time and with fewer runs at once, so part of the 251 minutes
+may be the cost of eight runs sharing the machine. A run on two cores was not made.
 
 ## Documents
 
-- doc/design.md: the blocks, their sizes, the common-mode control and the design centre.
+- doc/design.md: the blocks, their sizes, the common-mode control, the channel centring and the design centre.
+- doc/crossings.md: the crossed corners, generated by `make crossings`.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.
 - signoff/pending: every row not met and every part not built yet.

@@ -86,19 +86,17 @@ as the MOS slows.
 
 | Corner | Settled Q/I angle (rx_step) | Tilt +2/-2 MHz | Edge below | Edge above | Gain at +50 MHz |
 |---|---|---|---|---|---|
-| typical | 1.1 deg at k = 0.5 | 0.24 dB | 2.14 MHz | 2.26 MHz | -1.00 dB |
-| slow_cold | 4.2 deg at k = 0.5 | 0.24 dB | 1.91 MHz | 1.80 MHz | -3.52 dB |
-| slow_hot | 5.2 deg | 0.67 dB | 2.44 MHz | 2.09 MHz | -3.12 dB |
-| fast_cold | -4.8 deg | 0.82 dB | 2.09 MHz | 2.55 MHz | 2.12 dB |
+| typical | 0.19 deg | 0.11 dB | 2.19 MHz | 2.24 MHz | -0.91 dB |
+| slow_cold | 3.13 deg | 0.32 dB | 1.92 MHz | 1.79 MHz | -3.29 dB |
+| slow_hot | 6.40 deg | 0.79 dB | 2.49 MHz | 2.07 MHz | -2.93 dB |
+| fast_cold | 3.89 deg | 0.71 dB | 2.14 MHz | 2.54 MHz | 2.13 dB |
 
-All figures are transistor figures of the schematic from signoff sim at k = 0.56 before the
-common-mode fix, except where the angle names k = 0.5. With the common-mode fix the angle
-read 4.6 deg at slow_hot and -6.1 deg at fast_cold, and the tilt 1.01 dB at fast_cold, so k
-went to 0.535 to share the spread between the two sides. The edges come from a first-order loop with a turned gain
-fitted to the tones at +1 and at +-2, +-3 and +-4 MHz of rx_closed, with 0.003 to 0.055 dB
-rms. The angle's spread of 10 degrees over the corners leaves no k that holds both slow_hot
-and fast_cold within 5 degrees, so qi_angle stays on the pending list. The tilt meets its
-1 dB at every corner.
+All figures are transistor figures of the schematic from the CI run of commit ad4ac5f, with
+k = 0.535. The edges come from a first-order loop with a turned gain fitted to the tones at
++1 and at +-2, +-3 and +-4 MHz of rx_closed. The angle spreads over 10 to 11 degrees across
+the corners. At k = 0.56 it read 4.6 deg at slow_hot and -6.1 deg at fast_cold, so no k
+holds every corner within 5 degrees, and qi_angle stays on the pending list. The tilt meets
+its 1 dB at every corner.
 
 ## Design centre
 
@@ -125,7 +123,7 @@ That gap is open for the model bench to close, and the centre was set on the tra
 The unit at L = 0.3 um moves its gm by 0.68 to 1.49 over the corners, and the rppd of Rf by
 0.89 to 1.11, so To spans 13 to 24. The binding figures are gain_open at slow_hot, which
 wants To high, and gain_50m at fast_cold, which approaches the out-of-channel limit as To
-grows. On the schematic they read 16.47 dB (limit 16) and 2.12 dB (limit 3), so neither has
+grows. In the CI run of commit ad4ac5f they read 16.41 dB (limit 16) and 2.13 dB (limit 3), so neither has
 the 1 dB of margin that the drawn core is to leave room for.
 
 A constant-gm reference would hold To over the MOS corners. It was weighed and not built:
@@ -141,5 +139,5 @@ the start-up limit: the LNA's Cc through 12 kOhm (40 ns), the feedback units' co
 divider through 2.6 kOhm (10 ns) and the LO gates through 6.4 kOhm (2.7 ns). vgate comes up
 with the supply, because the compensation capacitor of its replica loop returns to vss and
 so starts the pass device on (20 ns after the ramp at slow_cold, lo_chain.sp). rx_closed
-reads the settling of every bias node: 19 to 46 ns after the supply reaches 90% (signoff sim
-of rx_closed at the four corners, schematic, with the rotation network at k = 0.56).
+reads the settling of every bias node: 19 to 34 ns after the supply reaches 90% (CI run of
+commit ad4ac5f, schematic).
