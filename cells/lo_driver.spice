@@ -4,8 +4,8 @@
 * to 1.45 V. The MIM bottom plate (MINUS) goes to the driver so that its substrate
 * capacitance loads the driver and not the gates.
 *
-* The down quad's driver is the weaker one, so its gates cross the switch threshold 8 to
-* 12 ps after the up quad's. The RF node turns the loop gain by 18 to 26 degrees at fLO,
+* The down quad's driver is the weaker one, so its gates cross the switch threshold 6.5 to
+* 11 ps after the up quad's (lo_chain). The RF node turns the loop gain by 18 to 26 degrees at fLO,
 * more as the MOS slows, and this lead tracks that spread while the rotation network
 * cancels the fixed part.
 
@@ -13,11 +13,11 @@
 + vgate vdd vss
 
 * Phase 0
-Xnu0 ou0 d0 vss vss sg13_lv_nmos w=30u l=0.13u ng=15 ; 17 ps gate edges, 20 to 80%, at typical
+Xnu0 ou0 d0 vss vss sg13_lv_nmos w=30u l=0.13u ng=15 ; 2.5 times the down driver
 Xpu0 ou0 d0 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; twice the NMOS for even edges
 Xcu0 up0 ou0 cap_cmim w=16.6u l=16.6u ; 0.42 pF, about three times the gate load
 Xru0 up0 vgate vss rppd w=1u l=24.5u b=0 ; 6.4 kOhm, tau 2.7 ns
-Xnd0 od0 d0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ; 0.4 of the up driver, a 10 ps lag at typical
+Xnd0 od0 d0 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 ; 25 ps down-gate edges, 20 to 80%, and an 8.7 ps lag at typical
 Xpd0 od0 d0 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 Xcd0 down0 od0 cap_cmim w=16.6u l=16.6u
 Xrd0 down0 vgate vss rppd w=1u l=24.5u b=0

@@ -117,7 +117,6 @@ module cobafer_rx;
     return cscale(cdiv(cx(0.0, offset / f_hpf), cx(1.0, offset / f_hpf)), share_hpf);
   endfunction
 
-
   // Forward gain, port voltage to differential I output (eq. 1 with the loop open)
   function automatic cx_t a_forward(input real offset);
     return cscale(cmul(k_rf(offset), z_tia(offset)), A_MIX * gm_lna);

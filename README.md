@@ -94,7 +94,7 @@ during that run:
 |---|---|---|
 | rx_closed | 1.15 us | 23 min |
 | rx_step | 750 ns | 18 to 19 min |
-| rx_open | 130 ns | about 3 min |
+| rx_open | 130 ns | 2.5 min, read on the fault's rerun |
 
 That is above the 160 CPU-minutes that CI may spend on a two-core machine, and stands on
 the pending list. The comparison run recorded in benches/rx_step.sp read 6.2 CPU-minutes at
