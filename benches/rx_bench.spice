@@ -1,17 +1,30 @@
 * Cobafer bench: supply, LO, RF source and IF loads around rx_top
-* Each deck sets the tone amplitudes (EMF of the 100 Ohm source), fb_en and the ramp.
+* Each deck sets the tone amplitudes (EMF of the 100 Ohm source), fb_en and the LO's form.
 
 * supply, ramped in 20 ns
 vdd vdd 0 pwl(0 0 20n {vdd})
 vfb fb_en 0 pwl(0 0 20n {fb_level})
 
-* LO, 25% four-phase, rail to rail through 50 Ohm with 25 ps edges
+* LO, 25% four-phase, rail to rail through 50 Ohm
+* With lo_smooth = 1 each phase is a tanh of a cosine, high where the cosine exceeds
+* cos(pi/4), with 20 ps 10-90% edges and its 50% points where the pulse's lie. A pulse sets
+* four breakpoints a period, each of which restarts the step at a tenth, so the smooth
+* source needs two thirds of the time points. The comparison runs are in the decks.
 .param tlo = {1/2.4g}
+.if (lo_smooth == 1)
+.param lo_width = 0.097
+.param lo_centre = {1/8 + 12.5p*2.4g}
+blo0 lo0_source 0 v = {vdd}/2*(1 + tanh((cos(2*pi*(time/tlo - lo_centre)) - cos(pi/4))/lo_width))
+blo90 lo90_source 0 v = {vdd}/2*(1 + tanh((cos(2*pi*(time/tlo - lo_centre - 1/4)) - cos(pi/4))/lo_width))
+blo180 lo180_source 0 v = {vdd}/2*(1 + tanh((cos(2*pi*(time/tlo - lo_centre - 1/2)) - cos(pi/4))/lo_width))
+blo270 lo270_source 0 v = {vdd}/2*(1 + tanh((cos(2*pi*(time/tlo - lo_centre - 3/4)) - cos(pi/4))/lo_width))
+.else
 .param twidth = {tlo/4 - 25p}
 vlo0 lo0_source 0 pulse(0 {vdd} 0 25p 25p {twidth} {tlo})
 vlo90 lo90_source 0 pulse(0 {vdd} {tlo/4} 25p 25p {twidth} {tlo})
 vlo180 lo180_source 0 pulse(0 {vdd} {tlo/2} 25p 25p {twidth} {tlo})
 vlo270 lo270_source 0 pulse(0 {vdd} {3*tlo/4} 25p 25p {twidth} {tlo})
+.endif
 rlo0 lo0_source lo_0 50
 rlo90 lo90_source lo_90 50
 rlo180 lo180_source lo_180 50

@@ -2,7 +2,7 @@ Cobafer receiver with the loop closed, rejection, S11, supply current and start-
 .include cells/rx_top.spice
 
 * -55 dBm at +-1, +-2, +-3 and +-4 MHz, -45 dBm at +20 MHz, -35 dBm at +50 MHz
-.param fb_level = {vdd}
+.param fb_level = {vdd} lo_smooth = 1
 .param a_p1 = 1.59m a_m1 = 1.59m a_p2 = 1.59m a_m2 = 1.59m a_p3 = 1.59m a_m3 = 1.59m
 + a_p4 = 1.59m a_m4 = 1.59m a_p20 = 5.03m a_p50 = 15.9m
 .include $ROOT/benches/rx_bench.spice
@@ -23,10 +23,19 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 *   window     rejection  peak    tilt   edges low/high  turn     rms    s11      idd     settle
 *   300-1300   21.330     -0.781  2.709  2.659/1.383     -18.744  0.020  -15.244  33.892  21.526
 *   150-1150   21.388     -0.810  2.688  2.647/1.377     -18.722  0.008  -15.242  33.892  21.526
-* The run of 1.15 us gave the same figures. A 20 ps maximum step took as long as 5 ps (rx_open
-* at typical, 245 s against 231 s of CPU) and moved gain_db by 0.015 dB, because the LO edges
-* set the step, so 5 ps stays.
-.tran 2p 1.15u 0 5p
+* The run of 1.15 us gave the same figures.
+* The step is held to 10 ps, with trtol 40 so that it gets there without rejected points,
+* abstol 1 nA and vntol 0.1 mV, and the LO is the smooth source of rx_bench.spice. Against
+* 5 ps, the default tolerances and the pulse LO, one run of each at typical:
+*   setting   gain1   gainm1  gain2   gainm2  gain4   gainm4  gain20  gain50  rejection
+*   before    22.427  22.295  20.632  20.524  16.953  16.883  4.954   -0.908  23.335
+*   after     22.432  22.285  20.639  20.508  16.955  16.866  4.950   -0.907  23.339
+*   setting   peak    tilt   edges low/high  turn   s11      idd     settle
+*   before    -1.849  0.109  2.188/2.244     0.783  -14.949  35.666  25.393
+*   after     -1.859  0.131  2.180/2.247     0.939  -14.893  35.750  25.393
+* The run took 13.7 CPU-minutes after, and rx_closed and rx_step together 51.5 before.
+.option trtol=40 abstol=1e-9 vntol=1e-4
+.tran 2p 1.15u 0 10p
 
 .control
 run

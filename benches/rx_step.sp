@@ -13,6 +13,10 @@ istep_qn 0 y_qn pwl(0 0 150n 0 151n 20u)
 
 * loop closed, no RF tones
 .param fb_level = {vdd}
+* The pulse LO stays here. With the smooth one the fast-part overshoot read 1.055% against
+* 0.382 at typical, though the two step responses differed by 0.03% of the step at most,
+* because the plateau of that reading is only 3% of the step.
+.param lo_smooth = 0
 .param a_p1 = 0 a_m1 = 0 a_p2 = 0 a_m2 = 0 a_p3 = 0 a_m3 = 0 a_p4 = 0 a_m4 = 0 a_p20 = 0 a_p50 = 0
 .include $ROOT/benches/rx_bench.spice
 
@@ -31,7 +35,12 @@ vground vss 0 0
 * The Q response creeps with a time constant of 120 ns at typical and 150 ns at slow_cold, so
 * 500 ns after the step moved the angle by 0.25 degrees at typical, and 550 ns left no final
 * value at slow_cold.
-.tran 2p 750n 0 5p
+* Step and tolerances as in rx_closed.sp. Against 5 ps and the default tolerances, at typical:
+*   setting   overshoot_pct  overshoot_cm_pct  qi_angle_deg
+*   before    0.382          0.258             0.185
+*   after     0.381          0.260             0.234
+.option trtol=40 abstol=1e-9 vntol=1e-4
+.tran 2p 750n 0 10p
 
 .control
 run

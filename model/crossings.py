@@ -42,6 +42,20 @@ def rows(paths):
     return found
 
 
+def add_post_figures(figures, runs):
+    """Figures of each run's post.log that signoff sim left off its shortened lines"""
+    for corner, benches in figures.items():
+        for bench, values in benches.items():
+            post = runs / "spec" / bench / corner / "post.log"
+            if not post.is_file():
+                continue
+            for line in post.read_text().splitlines():
+                name, equals, value = line.partition(" = ")
+                if not equals:
+                    raise CentreError(f"{post}: unread line {line!r}")
+                values.setdefault(name, float(value))
+
+
 def corner_names(path):
     corners = tomllib.loads(Path(path).read_text()).get("corner", [])
     return {corner["name"]: f"{corner['process']}, {corner['temp']} C, {corner['vdd']:.2f} V, {corner['res']}"
@@ -127,6 +141,8 @@ def main(argv=None):
     arguments = argparse.ArgumentParser(description=__doc__)
     arguments.add_argument("sim_output", help="what signoff sim printed for the crossings")
     arguments.add_argument("folder", type=Path, help="folder for the parameter files")
+    arguments.add_argument("--runs", type=Path, default=Path("build/crossings/sim"),
+                           help="run folder of signoff sim, whose post.log files hold every post figure")
     arguments.add_argument("--config", default="benches/design.toml", help="configuration with the crossings")
     arguments.add_argument("--rows", nargs="+", default=["signoff/cobafer.limits.toml", "signoff/cobafer.toml"],
                            help="files whose rows are judged")
@@ -134,12 +150,13 @@ def main(argv=None):
     options = arguments.parse_args(argv)
     try:
         figures = read_sim(options.sim_output)
+        add_post_figures(figures, options.runs)
         loop = loop_figures(options.sim_output, options.model, options.folder)
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                                 check=True).stdout.strip()
         misses = judge(rows(options.rows), figures, loop)
         print(document(figures, loop, misses, corner_names(options.config), commit), end="")
-    except (CentreError, OSError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
+    except (CentreError, OSError, ValueError, subprocess.CalledProcessError, tomllib.TOMLDecodeError) as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     return 0
