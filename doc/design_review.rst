@@ -179,7 +179,9 @@ what covers it now.
        minutes.
      - high
      - One step run carries both steps, rx_closed reads its tones from 150 ns and rx_open
-       from 80 ns, each shortening with a comparison run recorded in its deck.
+       from 80 ns, and the receiver benches run at a 10 ps maximum step with trtol 40,
+       rx_closed and rx_open with a smooth LO source, each change with a comparison run
+       recorded in its deck.
      - the CPU time of .ci/run, recorded in the README
    * - 4
      - The common-mode loop peaks at 0.47 to 0.75 where its phase crosses zero.
