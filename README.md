@@ -24,7 +24,7 @@ rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
 ## Results
 
 The figures below come from the schematic (every block as transistors, junction areas
-computed by the models, estimated wire loads), in the CI run of commit ad4ac5f (`make test`,
+computed by the models, estimated wire loads), in the CI run of commit 981cc73 (`make test`,
 which runs `signoff run signoff/cobafer.toml` at the four corners of the specification). Its
 last line read SIGNOFF OPEN: everything that failed stands on the pending list. The RF core
 is not drawn yet, so no figure comes from an extracted layout, and the model rows have no
@@ -32,19 +32,19 @@ bench yet.
 
 | Row | Limit | Worst value | Worst corner | Status |
 |---|---|---|---|---|
-| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.41 dB | slow_hot | met (20.91 typical, 17.56 slow_cold, 24.69 fast_cold) |
+| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.34 dB | slow_hot | met (20.90 typical, 17.54 slow_cold, 24.68 fast_cold) |
 | gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.13 dB | fast_cold | met |
-| s11 at fLO + 20 MHz | at most -10 dB | -14.71 dB | fast_cold | met |
+| s11 at fLO + 20 MHz | at most -10 dB | -14.66 dB | fast_cold | met |
 | rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 23.34 dB | typical | met |
-| rejection, the same at every corner | at least 16 dB | 21.33 dB | slow_hot | met |
-| supply_current, LO buffers included | at most 40 mA | 35.7 mA | typical | met |
+| rejection, the same at every corner | at least 16 dB | 21.27 dB | slow_hot | met |
+| supply_current, LO buffers included | at most 40 mA | 35.75 mA | typical | met |
 | startup, bias nodes within 20 mV | at most 250 ns | 33.5 ns | slow_cold | met |
-| overshoot, differential current step at the HPF | at most 20% | 6.2% | slow_hot | met |
-| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.76% | slow_hot | met |
-| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.41 dB | slow_hot | met |
-| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.79 dB | slow_hot | met |
-| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.79 MHz above the LO | slow_cold | met (1.79 to 2.54 MHz) |
-| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 6.40 deg | slow_hot | unmet, pending (0.19 typical, 3.13 slow_cold, 3.89 fast_cold) |
+| overshoot, differential current step at the HPF | at most 20% | 6.1% | slow_hot | met |
+| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.86% | fast_cold | met |
+| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.39 dB | slow_hot | met |
+| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.81 dB | slow_hot | met |
+| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.79 MHz above the LO | slow_cold | met (1.79 to 2.55 MHz) |
+| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 6.56 deg | slow_hot | unmet, pending (0.23 typical, 3.17 slow_cold, 3.75 fast_cold) |
 | cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.44 | slow_cold | met |
 | tia_cm_phase_margin and vgate_phase_margin (own) | at least 45 deg | 53.9 deg (TIA) | fast_cold | met |
 | switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V | slow_cold | met |
@@ -56,7 +56,7 @@ The fault fb_en_inverted is caught by gain_open. The channel is centred by a rot
 network between the IF pairs and a down-quad LO that lags the up quad's (doc/design.md,
 section "Channel centring"), and the common-mode loop is cut at the TIA outputs (section
 "Common-mode control"). gain_open at slow_hot and gain_50m at fast_cold hold their limits
-with 0.41 and 0.87 dB to spare, short of the 1 dB aimed at before the core is drawn, and
+with 0.34 and 0.87 dB to spare, short of the 1 dB aimed at before the core is drawn, and
 that stands on the pending list. The crossed corners are in doc/crossings.md.
 
 ## Running it
@@ -85,21 +85,25 @@ by two inverters in the bias cell.
 ## Run time
 
 The receiver is simulated whole, with the LO running, so every receiver bench is a long
-transient. The CI run of commit ad4ac5f on this eight-core machine took 35 minutes of wall
-time and 251 CPU-minutes (`time` of .ci/run: 249 min user, 2 min sys), with the runs of
-each bench side by side. The CPU time of each ngspice run, read from the process table
-during that run:
+transient. The CI run of commit 981cc73 was made on two cores of this machine (`taskset -c
+6,7`, so that signoff ran two benches at a time) and took 69 minutes of wall time and 136
+CPU-minutes (`time` of .ci/run: 134.4 min user, 1.1 min sys), within the 160 that CI allows.
+The CPU time of each ngspice run, read from the process table every 10 s during that run:
 
 | Bench | Simulated | CPU time a corner |
 |---|---|---|
-| rx_closed | 1.15 us | 23 min |
-| rx_step | 750 ns | 18 to 19 min |
-| rx_open | 130 ns | 2.5 min, read on the fault's rerun |
+| rx_closed | 1.15 us | 12.7 to 13.6 min, the longest single run |
+| rx_step | 750 ns | 10.6 to 11.5 min |
+| rx_open | 130 ns | 1.3 to 1.4 min, and 1.0 on the fault's rerun |
+| lo_chain | 80 ns | 2.3 to 4.0 min |
+| units | 2.7 and 50 ns | under 0.5 min a sample, ten samples |
 
-That is above the 160 CPU-minutes that CI may spend on a two-core machine, and stands on
-the pending list. The comparison run recorded in benches/rx_step.sp read 6.2 CPU-minutes at
-typical, on the circuit of that time and with fewer runs at once, so part of the 251 minutes
-may be the cost of eight runs sharing the machine. A run on two cores was not made.
+The receiver benches take a 10 ps maximum step with trtol 40, and rx_closed and rx_open a
+smooth LO source without breakpoints. At typical the three took 55 CPU-minutes before
+these changes, in the comparison runs recorded in benches/rx_closed.sp, benches/rx_open.sp
+and benches/rx_step.sp, and 26 in this CI run. `make crossings` is not part of CI and took
+255 CPU-minutes (47 minutes on six cores at commit 981cc73), most of it hpf_clocked at 7 to
+12 minutes a crossing.
 
 ## Documents
 
