@@ -14,7 +14,7 @@ istep_qn 0 y_qn pwl(0 0 150n 0 151n 20u)
 * loop closed, no RF tones
 .param fb_level = {vdd}
 * The pulse LO stays here. With the smooth one the fast-part overshoot read 1.055% against
-* 0.382 at typical, though the two step responses differed by 0.03% of the step at most,
+* 0.382 at typical, though the two differential responses differed by 0.03% of the step at most,
 * because the plateau of that reading is only 3% of the step.
 .param lo_smooth = 0
 .param a_p1 = 0 a_m1 = 0 a_p2 = 0 a_m2 = 0 a_p3 = 0 a_m3 = 0 a_p4 = 0 a_m4 = 0 a_p20 = 0 a_p50 = 0
