@@ -1,6 +1,11 @@
 * Cobafer bench: supply, LO, RF source and IF loads around rx_top
 * Each deck sets the tone amplitudes (EMF of the 100 Ohm source), fb_en and the LO's form.
 
+* receiver transient tolerances
+* trtol 40 lets the decks' 10 ps maximum step hold without rejected points. The comparison
+* runs are in the decks.
+.option trtol=40 abstol=1e-9 vntol=1e-4
+
 * supply, ramped in 20 ns
 vdd vdd 0 pwl(0 0 20n {vdd})
 vfb fb_en 0 pwl(0 0 20n {fb_level})
@@ -9,7 +14,7 @@ vfb fb_en 0 pwl(0 0 20n {fb_level})
 * With lo_smooth = 1 each phase is a tanh of a cosine, high where the cosine exceeds
 * cos(pi/4), with 20 ps 10-90% edges and its 50% points where the pulse's lie. A pulse sets
 * four breakpoints a period, each of which restarts the step at a tenth, so the smooth
-* source needs two thirds of the time points. The comparison runs are in the decks.
+* source needs two thirds of the time points (rx_open at typical). Comparison runs in the decks.
 .param tlo = {1/2.4g}
 .if (lo_smooth == 1)
 .param lo_width = 0.097

@@ -25,7 +25,7 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 *   150-1150   21.388     -0.810  2.688  2.647/1.377     -18.722  0.008  -15.242  33.892  21.526
 * The run of 1.15 us gave the same figures.
 * The step is held to 10 ps, with trtol 40 so that it gets there without rejected points,
-* abstol 1 nA and vntol 0.1 mV, and the LO is the smooth source of rx_bench.spice. Against
+* abstol 1 nA and vntol 0.1 mV (rx_bench.spice), and the LO is its smooth source. Against
 * 5 ps, the default tolerances and the pulse LO, one run of each at typical:
 *   setting   gain1   gainm1  gain2   gainm2  gain4   gainm4  gain20  gain50  rejection
 *   before    22.427  22.295  20.632  20.524  16.953  16.883  4.954   -0.908  23.335
@@ -34,7 +34,6 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 *   before    -1.849  0.109  2.188/2.244     0.783  -14.949  35.666  25.393
 *   after     -1.859  0.131  2.180/2.247     0.939  -14.893  35.750  25.393
 * The run took 13.7 CPU-minutes after, and rx_closed and rx_step together 51.5 before.
-.option trtol=40 abstol=1e-9 vntol=1e-4
 .tran 2p 1.15u 0 10p
 
 .control

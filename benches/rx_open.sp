@@ -19,7 +19,6 @@ xrx rf_p rf_n lo_0 lo_90 lo_180 lo_270 fb_en if_ip if_in if_qp if_qn vdd 0 rx_to
 *   setting   gain_db   gain50_db   CPU
 *   before    20.908    16.596      3.4 min
 *   after     20.901    16.584      1.5 min
-.option trtol=40 abstol=1e-9 vntol=1e-4
 .tran 2p 130n 0 10p
 
 .control

@@ -39,7 +39,6 @@ vground vss 0 0
 *   setting   overshoot_pct  overshoot_cm_pct  qi_angle_deg
 *   before    0.382          0.258             0.185
 *   after     0.381          0.260             0.234
-.option trtol=40 abstol=1e-9 vntol=1e-4
 .tran 2p 750n 0 10p
 
 .control
