@@ -88,7 +88,9 @@ The receiver is simulated whole, with the LO running, so every receiver bench is
 transient. The CI run of commit 981cc73 was made on two cores of this machine (`taskset -c
 6,7`, so that signoff ran two benches at a time) and took 69 minutes of wall time and 136
 CPU-minutes (`time` of .ci/run: 134.4 min user, 1.1 min sys), within the 160 that CI allows.
-The CPU time of each ngspice run, read from the process table every 10 s during that run:
+A run of commit 9f7c3f4 on all eight cores read the same figures in 19 minutes of wall time
+and 130 CPU-minutes (129.1 min user, 1.1 min sys). The CPU time of each ngspice run, read from
+the process table every 10 s during the two-core run:
 
 | Bench | Simulated | CPU time a corner |
 |---|---|---|

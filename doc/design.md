@@ -86,12 +86,12 @@ as the MOS slows.
 
 | Corner | Settled Q/I angle (rx_step) | Tilt +2/-2 MHz | Edge below | Edge above | Gain at +50 MHz |
 |---|---|---|---|---|---|
-| typical | 0.19 deg | 0.11 dB | 2.19 MHz | 2.24 MHz | -0.91 dB |
-| slow_cold | 3.13 deg | 0.32 dB | 1.92 MHz | 1.79 MHz | -3.29 dB |
-| slow_hot | 6.40 deg | 0.79 dB | 2.49 MHz | 2.07 MHz | -2.93 dB |
-| fast_cold | 3.89 deg | 0.71 dB | 2.14 MHz | 2.54 MHz | 2.13 dB |
+| typical | 0.23 deg | 0.13 dB | 2.18 MHz | 2.25 MHz | -0.91 dB |
+| slow_cold | 3.17 deg | 0.31 dB | 1.92 MHz | 1.79 MHz | -3.30 dB |
+| slow_hot | 6.56 deg | 0.81 dB | 2.51 MHz | 2.07 MHz | -2.93 dB |
+| fast_cold | 3.75 deg | 0.75 dB | 2.12 MHz | 2.55 MHz | 2.13 dB |
 
-All figures are transistor figures of the schematic from the CI run of commit ad4ac5f, with
+All figures are transistor figures of the schematic from the CI run of commit 9f7c3f4, with
 k = 0.535. The edges come from a first-order loop with a turned gain fitted to the tones at
 +1 and at +-2, +-3 and +-4 MHz of rx_closed. The angle spreads over 10 to 11 degrees across
 the corners. At k = 0.56 it read 4.6 deg at slow_hot and -6.1 deg at fast_cold, so no k
@@ -108,22 +108,24 @@ the four corners (units, tia_ac, lo_chain, rf_node, rotation and hpf_clocked, th
 clocked transient of the HPF with the up quad that reads its share and zero) and feeds
 their figures to the equations.
 
+Run of `make centre` at commit 9f7c3f4 (loop equations fed with the schematic's block benches):
+
 | Corner | To | Turn | Open gain at +20 MHz | Gain at +50 MHz | Rejection | Edge below | Edge above | Tilt +2/-2 MHz |
 |---|---|---|---|---|---|---|---|---|
-| typical | 19.0 | 4.5 deg | 24.25 dB | 2.75 dB | 23.42 dB | 1.99 MHz | 2.28 MHz | 0.59 dB |
-| slow_cold | 15.1 | 2.8 deg | 20.88 dB | 0.76 dB | 22.45 dB | 1.74 MHz | 1.90 MHz | 0.36 dB |
-| slow_hot | 13.1 | -0.8 deg | 20.03 dB | 1.33 dB | 21.36 dB | 2.21 MHz | 2.16 MHz | -0.10 dB |
-| fast_cold | 23.6 | 7.9 deg | 27.82 dB | 5.04 dB | 24.17 dB | 1.99 MHz | 2.56 MHz | 1.07 dB |
+| typical | 17.9 | 3.0 deg | 24.10 dB | 2.92 dB | 23.04 dB | 2.08 MHz | 2.27 MHz | 0.39 dB |
+| slow_cold | 14.2 | 1.6 deg | 20.79 dB | 1.06 dB | 22.00 dB | 1.80 MHz | 1.89 MHz | 0.20 dB |
+| slow_hot | 12.3 | -2.4 deg | 19.85 dB | 1.57 dB | 20.89 dB | 2.31 MHz | 2.15 MHz | -0.31 dB |
+| fast_cold | 22.6 | 6.5 deg | 27.68 dB | 5.14 dB | 23.88 dB | 2.08 MHz | 2.56 MHz | 0.87 dB |
 
-These are figures of the loop equations, not of the transistors. Their edges fall within
-0.1 to 0.2 MHz of the fitted transistor edges (section "Channel centring"), but they read
-the open gain 3.1 to 3.6 dB and the gain at +50 MHz 2.9 to 4.5 dB above rx_open and rx_closed.
+These are figures of the loop equations, not of the transistors. Against the CI run of the
+same commit, their edges fall within 0.2 MHz of the fitted transistor edges, but they read
+the open gain 3.0 to 3.5 dB and the gain at +50 MHz 3.0 to 4.5 dB above rx_open and rx_closed.
 That gap is open for the model bench to close, and the centre was set on the transistors.
 
 The unit at L = 0.3 um moves its gm by 0.68 to 1.49 over the corners, and the rppd of Rf by
 0.89 to 1.11, so To spans 13 to 24. The binding figures are gain_open at slow_hot, which
 wants To high, and gain_50m at fast_cold, which approaches the out-of-channel limit as To
-grows. In the CI run of commit ad4ac5f they read 16.41 dB (limit 16) and 2.13 dB (limit 3), so neither has
+grows. In the CI run of commit 9f7c3f4 they read 16.34 dB (limit 16) and 2.13 dB (limit 3), so neither has
 the 1 dB of margin that the drawn core is to leave room for.
 
 A constant-gm reference would hold To over the MOS corners. It was weighed and not built:
