@@ -1,20 +1,32 @@
 # Cobafer build and checks
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
-.PHONY: setup test measure-test model signoff typical centre crossings clean
+.PHONY: setup test measure-test model layout signoff typical centre crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-test: measure-test model signoff
+test: measure-test model layout signoff
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
 # The model and its centre testbench, compiled in Icarus
 model: build/model/centre
+
+# RF core: GDS with the EXTBlock of its rppd, and a capacitance netlist with the fingers of each
+# transistor merged, which the receiver benches simulate
+layout: build/layout/rf_core.gds
+
+build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/rf_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s build/layout/rf_core.spice
+	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/rf_core.gds
 
 # Every configuration, then the open items that signoff/pending lists
 signoff:

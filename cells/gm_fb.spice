@@ -10,12 +10,8 @@ xrtop in gate vss rppd w=0.5u l=3.9u b=0
 xrbottom gate vbias vss rppd w=0.5u l=28.9u b=0
 * 15 kOhm to vbias_gm
 
-* unit inverter, the LNA's
-xmn out gate source_n vss sg13_lv_nmos w=62u l=0.3u ng=62
-xmp out gate source_p vdd sg13_lv_pmos w=124u l=0.3u ng=62
-
-* enable devices
-xen source_n en vss vss sg13_lv_nmos w=86u l=0.13u ng=43
-xep source_p enb vdd vdd sg13_lv_pmos w=172u l=0.13u ng=43
+* unit inverter in two halves, the LNA's
+xhalf_a gate out en enb vdd vss gm_half
+xhalf_b gate out en enb vdd vss gm_half
 
 .ends gm_fb

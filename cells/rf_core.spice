@@ -1,4 +1,5 @@
 * RF core of Cobafer: both LNA units, the four feedback units, both quads and the last LO stage
+.include gm_half.spice
 .include lna_gm.spice
 .include gm_fb.spice
 .include mixer_quad.spice
@@ -26,23 +27,5 @@ xup rfnode_p rfnode_n y_in y_ip y_qn y_qp up0 up90 up180 up270 vss mixer_quad
 
 * last LO stage
 xlo d0 d90 d180 d270 up0 up90 up180 up270 down0 down90 down180 down270 vgate vdd vss lo_driver
-
-* estimated wire loads, until the core is drawn
-xwrp rfnode_p vss cparasitic c=40f
-xwrn rfnode_n vss cparasitic c=40f
-* 20 fF of wire and 20 fF of MIM bottom plate on each RF node
-* 15 fF of gate wire on each quad's gate node
-xwu0 up0 vss cparasitic c=15f
-xwu90 up90 vss cparasitic c=15f
-xwu180 up180 vss cparasitic c=15f
-xwu270 up270 vss cparasitic c=15f
-xwd0 down0 vss cparasitic c=15f
-xwd90 down90 vss cparasitic c=15f
-xwd180 down180 vss cparasitic c=15f
-xwd270 down270 vss cparasitic c=15f
-xwxip x_ip vss cparasitic c=10f
-xwxin x_in vss cparasitic c=10f
-xwxqp x_qp vss cparasitic c=10f
-xwxqn x_qn vss cparasitic c=10f
 
 .ends rf_core

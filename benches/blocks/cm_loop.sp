@@ -8,9 +8,6 @@ Common-mode loop gain of the receiver, quads replaced by their average conductan
 
 vdd vdd 0 {vdd}
 
-* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
-* them, so the deck holds one rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 ven fb_en 0 {vdd}
 xbias fb_en en enb vbias_gm vcm_if vdd 0 bias
 

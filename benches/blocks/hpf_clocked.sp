@@ -7,10 +7,6 @@ vdd vdd 0 {vdd}
 vfb fb_en 0 {vdd}
 vground vss 0 0
 
-* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
-* them, so the deck holds one rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
-
 * LO, as the receiver bench drives it
 .param tlo = {1/2.4g}
 .param twidth = {tlo/4 - 25p}

@@ -8,10 +8,6 @@ Vbuffer vdd_buffer 0 pwl(0 0 20n {vdd})
 Vdriver vdd_driver 0 pwl(0 0 20n {vdd})
 Vunit vdd_unit 0 pwl(0 0 20n {vdd})
 
-* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
-* them, so the deck holds one rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
-
 * vcm_if from a shorted unit inverter, seen through 300 Ohm of routing
 Xunit_n trip trip 0 0 sg13_lv_nmos w=42u l=0.3u ng=42
 Xunit_p trip trip vdd_unit vdd_unit sg13_lv_pmos w=84u l=0.3u ng=42

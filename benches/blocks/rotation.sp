@@ -1,9 +1,5 @@
 Rotation network, the cross resistance from one IF pin into the other pair's TIA input
 
-* signoff supplies the cells only with the rf_core that holds them, so the deck holds one
-* rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
-
 * the network has no supply, vdd only holds the idle core
 vdd vdd 0 {vdd}
 vqn if_qn 0 dc 0 ac 1

@@ -5,9 +5,6 @@ LNA and feedback units at their operating point, and their third-order coefficie
 
 vdd vdd 0 {vdd}
 
-* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
-* them, so the deck holds one rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
 ven fb_en 0 {vdd}
 xbias fb_en en enb vbias_gm vcm_if vdd 0 bias
 * the LNA unit on its own supply, for its current

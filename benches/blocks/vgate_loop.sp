@@ -35,10 +35,6 @@ xup vcm_if vcm_if vcm_if vcm_if vcm_if vcm_if u0 u90 u180 u270 vss mixer_quad
 
 vdd vdd 0 {vdd}
 
-* signoff supplies lna_gm, gm_fb, mixer_quad and lo_driver only with the rf_core that holds
-* them, so the deck holds one rf_core with every pin at ground.
-xidle 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rf_core
-
 * the cell itself, LO inputs at rest
 xv_cell vcm_cell vdd 0 vcm_source
 xbuffer 0 0 0 0 d0 d90 d180 d270 vcm_cell vgate_cell vdd 0 lo_buffer
