@@ -216,16 +216,28 @@ proc vdd_rail {x0 x1 y0 dir} {
 # Units, in the top row from the left. The bottom row holds them in the opposite order, so
 # both halves of every unit lie point-symmetric about the array's centre.
 set units {fb_ip fb_qp lna_p lna_n fb_qn fb_in}
-set capacitor_x {fb_qp -65 fb_ip -5 lna_p 55 lna_n 115 fb_in 175 fb_qn 235}
 set top_lanes {-11.8 10.5 6.9 7.8}
 set bottom_lanes {-12.7 11.4 8.7 9.6}
-set port_x -100
-set vss_line 33.5
-set vbias_line 67.3
-set resistor_bottom 35.0
-set capacitor_bottom 69.0
+set port_x -10
+set vss_line 41.5
+set resistor_bottom 43.0
+set vbias_line 75.3
 
-proc track_y {index} { expr {20.6 + 0.9 * $index} }
+# Input capacitors in three rows of two, p units on the left and n units on the right, so
+# that both units of a pair are wired alike. The upper rows reach the channel down lanes
+# beside the capacitors. rbottom, rtop and lane are x positions, mirrored about x = 85
+# except where a riser of the array stands in the way.
+set capacitor_x {lna_p 55 lna_n 115 fb_ip 55 fb_in 115 fb_qp 55 fb_qn 115}
+array set capacitor_bottom {lna_p 77.0 lna_n 77.0 fb_ip 136.9 fb_in 136.9 fb_qp 196.8 fb_qn 196.8}
+array set divider {
+    fb_ip {rbottom 14 rtop 24 lane 22}
+    fb_in {rbottom 156 rtop 146 lane 148}
+    fb_qp {rbottom 10 rtop 20 lane 18}
+    fb_qn {rbottom 162.2 rtop 150 lane 152}
+}
+proc capacitor_centre_y {unit} { global capacitor_bottom; expr {$capacitor_bottom($unit) + 27.95} }
+
+proc track_y {index} { expr {20.6 + 1.5 * $index} }
 proc gate_track {unit} { global units; track_y [expr {2 + [lsearch $units $unit]}] }
 proc out_track {unit} { global units; track_y [expr {8 + [lsearch $units $unit]}] }
 set en_track [track_y 0]
@@ -285,48 +297,66 @@ proc resistor {name x length y0} {
 }
 
 proc inputs {} {
-    global capacitor_x resistor_bottom capacitor_bottom vbias_line
+    global capacitor_x capacitor_bottom divider resistor_bottom vbias_line
     foreach {unit c} $capacitor_x {
-        box [at [expr {$c - 27.95}]] [at $capacitor_bottom] [at [expr {$c - 27.95}]] [at $capacitor_bottom]
+        set bottom $capacitor_bottom($unit)
+        box [at [expr {$c - 27.95}]] [at $bottom] [at [expr {$c - 27.95}]] [at $bottom]
         magic::gencell sg13g2::cap_cmim cc_$unit w 54.7 l 54.7 wmax 75 lmax 75
+        set inward [expr {$c < 85 ? 1 : -1}]
 
-        # bottom plate to the gate
-        set xb [expr {$c - 5}]
-        rect metal5 [expr {$xb - 0.4}] [expr {$capacitor_bottom - 2.6}] [expr {$xb + 0.4}] [expr {$capacitor_bottom + 0.3}]
-        rect via4 [expr {$xb - 0.1}] [expr {$capacitor_bottom - 2.45}] [expr {$xb + 0.1}] [expr {$capacitor_bottom - 2.15}]
-        riser $xb [expr {$capacitor_bottom - 2.3}] [gate_track $unit]
-        reach gate_$unit $xb
-
-        set xr [expr {$c - 20}]
         if {[string match lna* $unit]} {
+            # bottom plate to the gate
+            set xb [expr {$c - 5}]
+            rect metal5 [expr {$xb - 0.4}] [expr {$bottom - 2.6}] [expr {$xb + 0.4}] [expr {$bottom + 0.3}]
+            rect via4 [expr {$xb - 0.1}] [expr {$bottom - 2.45}] [expr {$xb + 0.1}] [expr {$bottom - 2.15}]
+            riser $xb [expr {$bottom - 2.3}] [gate_track $unit]
+            reach gate_$unit $xb
+
             # self-bias from drain to gate
+            set xr [expr {$c - 15 * $inward}]
             lassign [resistor rbias_$unit $xr 23.1 $resistor_bottom] low high
             stack24 $xr $low
             riser $xr $low [gate_track $unit]
             reach gate_$unit $xr
             stack24 $xr $high
-            rect metal4 [expr {$xr - 0.15}] [expr {$high - 0.15}] [expr {$xr + 1.65}] [expr {$high + 0.15}]
-            riser [expr {$xr + 1.5}] $high [out_track $unit]
-            reach out_$unit [expr {$xr + 1.5}]
-        } else {
-            # divider from the gate to vbias_gm and across Cc
-            lassign [resistor rbottom_$unit $xr 28.9 $resistor_bottom] low high
-            stack24 $xr $low
-            riser $xr $low [gate_track $unit]
-            reach gate_$unit $xr
-            stack24 $xr $high
-            riser $xr $high $vbias_line
-            reach vbias $xr
-
-            set xt [expr {$c - 13}]
-            lassign [resistor rtop_$unit $xt 3.9 $resistor_bottom] low high
-            stack24 $xt $low
-            riser $xt $low [gate_track $unit]
-            reach gate_$unit $xt
-            stack24 $xt $high
-            rect metal4 [expr {$xt - 0.15}] [expr {$high - 0.15}] [expr {$xt + 0.15}] [expr {$capacitor_bottom - 3.85}]
-            stack46 $xt [expr {$capacitor_bottom - 4}] [expr {$capacitor_bottom + 1}]
+            set xj [expr {$xr + 1.5 * $inward}]
+            rect metal4 [expr {min($xr, $xj) - 0.15}] [expr {$high - 0.15}] [expr {max($xr, $xj) + 0.15}] [expr {$high + 0.15}]
+            riser $xj $high [out_track $unit]
+            reach out_$unit $xj
+            continue
         }
+
+        array set at_x $divider($unit)
+        set edge [expr {$c - 27.95 * $inward}]
+
+        # bottom plate to the gate, from its outer side down a lane
+        set yb [expr {$bottom + 12}]
+        rect metal5 [expr {min($at_x(lane) - 0.4, $edge + 0.3 * $inward)}] [expr {$yb - 0.4}] \
+            [expr {max($at_x(lane) + 0.4, $edge + 0.3 * $inward)}] [expr {$yb + 0.4}]
+        rect via4 [expr {$at_x(lane) - 0.1}] [expr {$yb - 0.15}] [expr {$at_x(lane) + 0.1}] [expr {$yb + 0.15}]
+        riser $at_x(lane) $yb [gate_track $unit]
+        reach gate_$unit $at_x(lane)
+
+        # divider: rbottom from the gate to vbias_gm, rtop from the gate to the input
+        lassign [resistor rbottom_$unit $at_x(rbottom) 28.9 $resistor_bottom] low high
+        stack24 $at_x(rbottom) $low
+        riser $at_x(rbottom) $low [gate_track $unit]
+        reach gate_$unit $at_x(rbottom)
+        stack24 $at_x(rbottom) $high
+        riser $at_x(rbottom) $high $vbias_line
+        reach vbias $at_x(rbottom)
+
+        set xt $at_x(rtop)
+        lassign [resistor rtop_$unit $xt 3.9 $resistor_bottom] low high
+        stack24 $xt $low
+        riser $xt $low [gate_track $unit]
+        reach gate_$unit $xt
+        stack24 $xt $high
+        set yt [expr {$bottom + 36}]
+        rect metal4 [expr {$xt - 0.15}] [expr {$high - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+        stack46 $xt $yt [expr {$yt + 1.95}]
+        rect metal6 [expr {min($xt - 0.82, $edge + 1.3 * $inward)}] [expr {$yt + 0.3}] \
+            [expr {max($xt + 0.82, $edge + 1.3 * $inward)}] [expr {$yt + 1.95}]
     }
 }
 
@@ -344,7 +374,7 @@ proc tracks {} {
         lassign $extent($key) x0 x1
         rect metal3 $port_x [expr {$y - 0.2}] [expr {$x1 + 0.3}] [expr {$y + 0.2}]
     }
-    rect metal3 $port_x [expr {$vss_line - 0.2}] 266 [expr {$vss_line + 0.2}]
+    rect metal3 $port_x [expr {$vss_line - 0.2}] 176 [expr {$vss_line + 0.2}]
 
     # supplies joined at both ends of the array
     foreach x {-5.2 175.2} { riser $x -18.95 18.95; rect via3 [expr {$x - 0.1}] -19.1 [expr {$x + 0.1}] -18.8 }
@@ -767,7 +797,7 @@ proc ports {pins} {
     }
     array set where {}
     foreach {unit c} $capacitor_x {
-        set where([string map {lna_p rf_p lna_n rf_n} $unit]) [list metal6 $c 96.95]
+        set where([string map {lna_p rf_p lna_n rf_n} $unit]) [list metal6 $c [capacitor_centre_y $unit]]
     }
     foreach unit {fb_ip fb_in fb_qp fb_qn} {
         set where([string map {fb_ x_} $unit]) [list metal3 [expr {$port_x + 0.5}] [out_track $unit]]
@@ -829,7 +859,7 @@ proc build {} {
     flatten rf_core
     load rf_core
     select top cell
-    box [at -120] [at -170] [at 280] [at 130]
+    box [at -20] [at -170] [at 190] [at 260]
     erase labels
     ports $pins
     inner_names $x0 $y0
