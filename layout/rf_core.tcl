@@ -356,6 +356,19 @@ proc tracks {} {
 # row pair holds the up and down switch of one phase on a shared source bus, and each row's
 # gate node is tapped on the centre line so that both of its switches see equal wiring.
 
+# Transistor centred at (x, y) with its gate contacts on one side only, the top for side 1.
+# A second row of contacts would double the gate's wiring capacitance to the body and the
+# supplies. Left to itself, the generator draws the ring too close to the gate ends on the
+# side without contacts for pSD.i and pSD.j, so set_y_to_guard puts them 0.65 um apart.
+# The ring then lies 1.65 um from the centre on that side and 1.84 um on the other.
+proc one_sided_mos {name type nf x y side {coverage 100}} {
+    set dx [half_width 0.13 $nf]
+    set dy [expr {$side > 0 ? 1.5 : 1.69}]
+    box [at [expr {$x - $dx}]] [at [expr {$y - $dy}]] [at [expr {$x - $dx}]] [at [expr {$y - $dy}]]
+    magic::gencell sg13g2::$type $name w 2 l 0.13 nf $nf guard 1 conn_gates 1 set_y_to_guard 0.32 \
+        topc [expr {$side > 0}] botc [expr {$side < 0}] viasrc $coverage viadrn $coverage
+}
+
 # Vias and pads
 proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
@@ -434,9 +447,12 @@ proc supply {x0 x1 y} {
 }
 
 # One switch of a quad at (x, y). face is 1 when the source bus lies above the device.
-# The drain bus runs on the other side to xif, where the IF line goes down on Metal4.
+# The drain bus runs on the other side to xif, where the IF line goes down on Metal4, and
+# the gate contacts lie on that side too. Source and drain take Via1 over 40% of the finger
+# only, which keeps the Metal2 of neighbouring columns short, since their coupling loads
+# the RF node through every switch.
 proc quad_switch {name x y face xif} {
-    mos $name sg13_lv_nmos 2 0.13 20 $x $y
+    one_sided_mos $name sg13_lv_nmos 20 $x $y [expr {-$face}] 40
     set ydrain [expr {$y - $face * 2.0}]
     if {$xif > $x} {
         comb 0.13 20 $x $y 0 $ydrain "" [expr {$xif + 0.15}]
@@ -479,9 +495,9 @@ proc gate_node {xp xn xc y side xtrunk ybranch} {
 }
 
 # Last LO stage of one quad's phase: coupling cap, inverter below it and the bias
-# resistor below that. inward is 1 when the centre line lies to the right. Returns the x
-# of the cap's tap and of the inverter's input line.
-proc driver_cell {name kind cx inward ycap ydbus yvgate} {
+# resistor below that. toward is 1 when the cap's tap and the input lie on the right.
+# Returns the x of the tap and of the end of the input strap.
+proc driver_cell {name kind cx toward ycap yvgate} {
     if {$kind eq "up"} {
         set nf_n 15
         set nf_p 30
@@ -492,9 +508,8 @@ proc driver_cell {name kind cx inward ycap ydbus yvgate} {
     set yp [expr {$ycap - 4.4}]
     set yn [expr {$yp - 4.4}]
     set ytop [expr {$ycap + 17.8}]
-    set xtap [expr {$cx + $inward * 7.0}]
-    set xout [expr {$cx - $inward * 7.0}]
-    set xin [expr {$cx - $inward * ([half_width 0.13 $nf_n] + 0.75)}]
+    set xtap [expr {$cx + $toward * 7.0}]
+    set xout [expr {$cx - $toward * 7.0}]
 
     place_cap coupling_${name} [expr {$cx - 8.9}] $ycap 16.6
 
@@ -512,8 +527,8 @@ proc driver_cell {name kind cx inward ycap ydbus yvgate} {
     cut via3 $xout [expr {$yp - 2.2}]
 
     # inverter
-    mos driver_${name}_pmos sg13_lv_pmos 2 0.13 $nf_p $cx $yp
-    mos driver_${name}_nmos sg13_lv_nmos 2 0.13 $nf_n $cx $yn
+    one_sided_mos driver_${name}_pmos sg13_lv_pmos $nf_p $cx $yp -1
+    one_sided_mos driver_${name}_nmos sg13_lv_nmos $nf_n $cx $yn 1
     set drains [concat [columns 0.13 $nf_p $cx 0] [columns 0.13 $nf_n $cx 0]]
     set x0 [expr {min($xout - 0.15, [tcl::mathfunc::min {*}$drains] - 0.14)}]
     set x1 [expr {max($xout + 0.15, [tcl::mathfunc::max {*}$drains] + 0.14)}]
@@ -521,18 +536,14 @@ proc driver_cell {name kind cx inward ycap ydbus yvgate} {
     comb 0.13 $nf_n $cx $yn 0 [expr {$yn + 2.2}] $x0 $x1
     comb 0.13 $nf_p $cx $yp 1 [expr {$yp + 2.8}]
     comb 0.13 $nf_n $cx $yn 1 [expr {$yn - 2.8}]
-    tabs $cx [half_width 0.13 $nf_p] [expr {$yp + 1.5}] [expr {$yp + 2.8}]
-    tabs $cx [half_width 0.13 $nf_n] [expr {$yn - 2.8}] [expr {$yn - 1.5}]
+    tabs $cx [half_width 0.13 $nf_p] [expr {$yp + 1.3}] [expr {$yp + 2.8}]
+    tabs $cx [half_width 0.13 $nf_n] [expr {$yn - 2.8}] [expr {$yn - 1.3}]
     strap_fill $nf_p $cx $cx $yp -1
     strap_fill $nf_n $cx $cx $yn 1
     vertical metal2 $cx [expr {$yn + 1.22}] [expr {$yp - 1.22}]
 
-    # input: the nmos's lower gate strap out to a Metal4 line down to the d bus
-    set strap_end [expr {$cx - $inward * ($nf_n * 0.51 / 2.0 - 0.4)}]
-    rect metal2 $strap_end [expr {$yn - 1.365}] $xin [expr {$yn - 1.075}]
-    metal2_to_metal4 $xin [expr {$yn - 1.22}]
-    vertical metal4 $xin [expr {$ydbus - 0.25}] [expr {$yn - 1.22}]
-    cut via3 $xin $ydbus
+    # input: the end of the nmos's gate strap on the tap side
+    set strap_end [expr {$cx + $toward * ($nf_n * 0.51 / 2.0 - 0.4)}]
 
     # bias resistor under the inverter, on the tap's side
     set yr [expr {$yn - 3.1 - 0.9 - 13.42}]
@@ -547,7 +558,7 @@ proc driver_cell {name kind cx inward ycap ydbus yvgate} {
     flat_cut via2 $xtap $yfoot
     vertical metal3 $xtap [expr {$yvgate - 0.2}] [expr {$yfoot + 0.15}]
 
-    return [list $xtap $xin]
+    return [list $xtap $strap_end]
 }
 
 # Returns the pin boxes as a dict of {x0 y0 x1 y1} in um by port name, for the labels.
@@ -556,7 +567,6 @@ proc switching {x0 y0} {
     set xc [expr {$x0 + 17.8 + 3 * 18.6 + 9.3}]
     set ybottom $y0
     set yvgate [expr {$y0 + 4.4}]
-    set ydbus [dict create 0 [expr {$y0 + 3.7}] 90 [expr {$y0 + 3.0}] 180 [expr {$y0 + 2.3}] 270 [expr {$y0 + 1.6}]]
     set ycap [expr {$y0 + 44.84}]
     set yp [expr {$ycap - 4.4}]
     set yn [expr {$yp - 4.4}]
@@ -571,9 +581,11 @@ proc switching {x0 y0} {
     set xplate 22.02
     set edge 22.52
     set phases {0 90 180 270}
-    # Branch levels from the top by pair. The two longest branches, to the outer driver
-    # cells, are kept apart because neighbouring branches couple one LO phase to another.
-    set branch_order {2 0 3 1}
+    # Each phase's two driver cells stand side by side, their inputs facing each other on one
+    # short link. The upper switch pairs take the inner cells, and the up cell of a pair is
+    # the inner one, so the longer trunks meet the shorter branches.
+    set side [dict create 0 -1 90 1 180 -1 270 1]
+    set outer [dict create 0 0 90 0 180 1 270 1]
 
     # IF nets of each switch drain: quad, phase, side
     set if_net [dict create \
@@ -609,21 +621,20 @@ proc switching {x0 y0} {
             quad_switch switch_${quad}${phase}_n $xn $yrow $face [expr {$xc + $slot}]
             dict set left $net_p [list [expr {$xc - $slot}] [expr {$yrow - $face * 2.0}]]
             dict set right $net_n [list [expr {$xc + $slot}] [expr {$yrow - $face * 2.0}]]
-            set offset [expr {3.9 - 1.1 * $k}]
-            set yb [expr {$ybranch - 1.05 * [lsearch $branch_order $k]}]
-            if {$quad eq "up"} {
-                gate_node $xp $xn $xc $yrow 1 [expr {$xc - $offset}] $yb
-            } else {
-                gate_node $xp $xn $xc $yrow -1 [expr {$xc + $offset}] $yb
-            }
-            dict set trunk $quad,$phase [list [expr {$quad eq "up" ? $xc - $offset : $xc + $offset}] $yb]
+            # trunks on the side of the phase's driver cells, nested so that no branch
+            # crosses another trunk or tap line
+            set order [expr {2 * [dict get $outer $phase] + ($quad eq "down")}]
+            set xtrunk [expr {$xc + [dict get $side $phase] * (0.6 + 1.1 * $order)}]
+            set yb [expr {$ybranch - 1.05 * (3 - $order)}]
+            gate_node $xp $xn $xc $yrow [expr {-$face}] $xtrunk $yb
+            dict set trunk $quad,$phase [list $xtrunk $yb]
             incr row
         }
         source_bus $xp $y [expr {$xc - $xplate}]
         source_bus $xn $y [expr {$xc + $xplate}]
         # guard rings: across the source bus, then to the next pair
-        bridge $xp [half_width 0.13 20] [expr {$y - 0.5}] [expr {$y + 0.5}]
-        bridge $xn [half_width 0.13 20] [expr {$y - 0.5}] [expr {$y + 0.5}]
+        bridge $xp [half_width 0.13 20] [expr {$y - 1.0}] [expr {$y + 1.0}]
+        bridge $xn [half_width 0.13 20] [expr {$y - 1.0}] [expr {$y + 1.0}]
         if {$k < 3} {
             bridge $xp [half_width 0.13 20] [expr {$y - 5.5}] [expr {$y - 3.5}]
             bridge $xn [half_width 0.13 20] [expr {$y - 5.5}] [expr {$y - 3.5}]
@@ -655,20 +666,34 @@ proc switching {x0 y0} {
         dict set pin_box $net [list [expr {$xpin - 0.5}] $ybottom [expr {$xpin + 0.5}] [expr {$ybottom + 1.0}]]
     }
 
-    # driver cells: up on the left, down on the right, as mirror images
-    foreach phase $phases j {0 1 2 3} {
-        set step [expr {17.8 + 18.6 * $j}]
-        foreach quad {up down} inward {1 -1} {
-            set cx [expr {$xc - $inward * $step}]
-            lassign [driver_cell ${quad}${phase} $quad $cx $inward $ycap [dict get $ydbus $phase] $yvgate] xtap xin
+    # driver cells in pairs, the up cell nearer the centre line, with the taps and inputs
+    # towards the middle of the pair
+    set yinput [expr {$yn + 1.22}]
+    foreach phase $phases {
+        set s [dict get $side $phase]
+        set step [expr {17.8 + 37.2 * [dict get $outer $phase]}]
+        foreach quad {up down} slot {0 1} toward [list $s [expr {-$s}]] {
+            set cx [expr {$xc + $s * ($step + 18.6 * $slot)}]
+            lassign [driver_cell ${quad}${phase} $quad $cx $toward $ycap $yvgate] xtap xend
             lassign [dict get $trunk $quad,$phase] xtrunk yb
             horizontal metal3 [expr {min($xtap, $xtrunk) - 0.15}] [expr {max($xtap, $xtrunk) + 0.15}] $yb
             metal3_to_metal4 $xtap $yb
             vertical metal4 $xtap [expr {$ycap + 17.8 + 1.1}] $yb
-            lappend inputs $xin
+            dict set ends $quad $xend
             lappend taps $xtap
+            dict set tap_point $quad$phase [list $xtap [expr {$ycap + 17.8}]]
         }
+        # LO input: one Metal2 link between the two gate straps and a Metal4 line from its
+        # middle straight down to the pin
+        set xpin [expr {$xc + $s * ($step + 9.3)}]
+        rect metal2 [dict get $ends up] [expr {$yinput - 0.145}] [dict get $ends down] [expr {$yinput + 0.145}]
+        metal2_to_metal4 $xpin $yinput
+        vertical metal4 $xpin $ybottom $yinput
+        rect metal4 [expr {$xpin - 0.5}] $ybottom [expr {$xpin + 0.5}] [expr {$ybottom + 1.0}]
+        dict set pin_box d$phase [list [expr {$xpin - 0.5}] $ybottom [expr {$xpin + 0.5}] [expr {$ybottom + 1.0}]]
     }
+    global gate_taps
+    set gate_taps $tap_point
 
     # supplies: one rail pair per side, joined across the centre line
     set xleft $x0
@@ -681,23 +706,14 @@ proc switching {x0 y0} {
     horizontal metal3 [expr {$xc - 8.6}] [expr {$xc + 8.6}] $yvdd 0.6
     supply $xleft $xright $yvss
 
-    # bottom buses: vgate and the four LO inputs
-    set xfirst [expr {min([tcl::mathfunc::min {*}$inputs], [tcl::mathfunc::min {*}$taps]) - 0.3}]
-    set xlast [expr {max([tcl::mathfunc::max {*}$inputs], [tcl::mathfunc::max {*}$taps]) + 0.3}]
+    # vgate bus along the bottom and its pin pad
+    set xfirst [expr {[tcl::mathfunc::min {*}$taps] - 0.3}]
+    set xlast [expr {[tcl::mathfunc::max {*}$taps] + 0.3}]
     horizontal metal3 $xfirst $xlast $yvgate 0.4
-    foreach phase $phases {
-        horizontal metal3 $xfirst $xlast [dict get $ydbus $phase] 0.4
-    }
-
-    # pin pads on the bottom edge
-    set names {d0 d90 d180 d270 vgate}
-    set levels [list [dict get $ydbus 0] [dict get $ydbus 90] [dict get $ydbus 180] [dict get $ydbus 270] $yvgate]
-    foreach name $names level $levels index {0 1 2 3 4} {
-        set x [expr {$xc + 8.0 + 1.5 * $index}]
-        rect metal4 [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$level + 0.25}]
-        cut via3 $x $level
-        dict set pin_box $name [list [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$ybottom + 1.0}]]
-    }
+    set x [expr {$xc + 14.0}]
+    rect metal4 [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$yvgate + 0.25}]
+    cut via3 $x $yvgate
+    dict set pin_box vgate [list [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$ybottom + 1.0}]]
     foreach name {vdd vss} level [list $yvdd $yvss] x [list [expr {$xright - 2.8}] [expr {$xright - 1.1}]] {
         rect metal4 [expr {$x - 0.5}] $ybottom [expr {$x + 0.5}] [expr {$level + 0.3}]
         cut via3 $x $level
@@ -798,14 +814,11 @@ proc inner_names {x0 y0} {
         label $name c metal5
     }
     # switch gates, at the taps of their coupling capacitors
-    set xc [expr {$x0 + 82.9}]
-    set ytap [expr {$y0 + 44.84 + 17.8}]
-    foreach phase {0 90 180 270} j {0 1 2 3} {
-        set step [expr {17.8 + 18.6 * $j}]
-        foreach quad {up down} x [list [expr {$xc - $step + 7.0}] [expr {$xc + $step - 7.0}]] {
-            box [at [expr {$x - 0.1}]] [at $ytap] [at [expr {$x + 0.1}]] [at [expr {$ytap + 0.2}]]
-            label $quad$phase c metal6
-        }
+    global gate_taps
+    dict for {name point} $gate_taps {
+        lassign $point x ytap
+        box [at [expr {$x - 0.1}]] [at $ytap] [at [expr {$x + 0.1}]] [at [expr {$ytap + 0.2}]]
+        label $name c metal6
     }
 }
 
