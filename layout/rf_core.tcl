@@ -627,7 +627,7 @@ proc switching {x0 y0} {
             set xtrunk [expr {$xc + [dict get $side $phase] * (0.6 + 1.1 * $order)}]
             set yb [expr {$ybranch - 1.05 * (3 - $order)}]
             gate_node $xp $xn $xc $yrow [expr {-$face}] $xtrunk $yb
-            dict set trunk $quad,$phase [list $xtrunk $yb]
+            dict set trunk $quad,$phase [list $xtrunk $yb $order]
             incr row
         }
         source_bus $xp $y [expr {$xc - $xplate}]
@@ -675,10 +675,16 @@ proc switching {x0 y0} {
         foreach quad {up down} slot {0 1} toward [list $s [expr {-$s}]] {
             set cx [expr {$xc + $s * ($step + 18.6 * $slot)}]
             lassign [driver_cell ${quad}${phase} $quad $cx $toward $ycap $yvgate] xtap xend
-            lassign [dict get $trunk $quad,$phase] xtrunk yb
-            horizontal metal3 [expr {min($xtap, $xtrunk) - 0.15}] [expr {max($xtap, $xtrunk) + 0.15}] $yb
-            metal3_to_metal4 $xtap $yb
-            vertical metal4 $xtap [expr {$ycap + 17.8 + 1.1}] $yb
+            # branch: the lower branches step down past the IF lines, about 3 um apart
+            lassign [dict get $trunk $quad,$phase] xtrunk yb order
+            set xstep [expr {$xc + $s * (10.5 + 0.9 * $order)}]
+            set ylow [expr {$y0 + 65.0 + 3.0 * $order}]
+            if {$order == 3} { set ylow $yb }
+            horizontal metal3 [expr {min($xstep, $xtrunk) - 0.15}] [expr {max($xstep, $xtrunk) + 0.15}] $yb
+            vertical metal3 $xstep [expr {$ylow - 0.15}] [expr {$yb + 0.15}]
+            horizontal metal3 [expr {min($xtap, $xstep) - 0.15}] [expr {max($xtap, $xstep) + 0.15}] $ylow
+            metal3_to_metal4 $xtap $ylow
+            vertical metal4 $xtap [expr {$ycap + 17.8 + 1.1}] $ylow
             dict set ends $quad $xend
             lappend taps $xtap
             dict set tap_point $quad$phase [list $xtap [expr {$ycap + 17.8}]]
