@@ -479,7 +479,9 @@ proc source_bus {x y xplate} {
 }
 
 # Gate node of one row: Metal2 from the p switch's strap to the n switch's strap, a tap at
-# the centre line and a Metal3 jog to the trunk at xtrunk, which runs down to ybranch.
+# the centre line and a Metal3 jog to the trunk at xtrunk, which runs down to a Metal5
+# branch at ybranch. The trunk is on Metal4 for side 1 and on Metal5 for side -1, so that
+# the two trunks of a phase, side by side, share no layer.
 proc gate_node {xp xn xc y side xtrunk ybranch} {
     set near [expr {$y + $side * 1.075}]
     set far [expr {$y + $side * 1.365}]
@@ -490,8 +492,16 @@ proc gate_node {xp xn xc y side xtrunk ybranch} {
     cut via2 $xc $yg
     horizontal metal3 [expr {min($xc, $xtrunk) - 0.15}] [expr {max($xc, $xtrunk) + 0.15}] $yg
     metal3_to_metal4 $xtrunk $yg
-    vertical metal4 $xtrunk $ybranch $yg
-    metal3_to_metal4 $xtrunk $ybranch
+    if {$side > 0} {
+        vertical metal4 $xtrunk $ybranch $yg
+        landing metal4 $xtrunk $ybranch
+        cut via4 $xtrunk $ybranch
+        landing metal5 $xtrunk $ybranch
+    } else {
+        cut via4 $xtrunk $yg
+        landing metal5 $xtrunk $yg
+        vertical metal5 $xtrunk [expr {$ybranch - 0.15}] $yg
+    }
 }
 
 # Last LO stage of one quad's phase: coupling cap, inverter below it and the bias
@@ -675,16 +685,15 @@ proc switching {x0 y0} {
         foreach quad {up down} slot {0 1} toward [list $s [expr {-$s}]] {
             set cx [expr {$xc + $s * ($step + 18.6 * $slot)}]
             lassign [driver_cell ${quad}${phase} $quad $cx $toward $ycap $yvgate] xtap xend
-            # branch: the lower branches step down past the IF lines, about 3 um apart
+            # Metal5 branch: the lower branches step down past the IF lines, about 3 um apart
             lassign [dict get $trunk $quad,$phase] xtrunk yb order
             set xstep [expr {$xc + $s * (10.5 + 0.9 * $order)}]
             set ylow [expr {$y0 + 65.0 + 3.0 * $order}]
             if {$order == 3} { set ylow $yb }
-            horizontal metal3 [expr {min($xstep, $xtrunk) - 0.15}] [expr {max($xstep, $xtrunk) + 0.15}] $yb
-            vertical metal3 $xstep [expr {$ylow - 0.15}] [expr {$yb + 0.15}]
-            horizontal metal3 [expr {min($xtap, $xstep) - 0.15}] [expr {max($xtap, $xstep) + 0.15}] $ylow
-            metal3_to_metal4 $xtap $ylow
-            vertical metal4 $xtap [expr {$ycap + 17.8 + 1.1}] $ylow
+            horizontal metal5 [expr {min($xstep, $xtrunk) - 0.15}] [expr {max($xstep, $xtrunk) + 0.15}] $yb
+            vertical metal5 $xstep [expr {$ylow - 0.15}] [expr {$yb + 0.15}]
+            horizontal metal5 [expr {min($xtap, $xstep) - 0.15}] [expr {max($xtap, $xstep) + 0.15}] $ylow
+            vertical metal5 $xtap [expr {$ycap + 17.8 + 2.4}] [expr {$ylow + 0.15}]
             dict set ends $quad $xend
             lappend taps $xtap
             dict set tap_point $quad$phase [list $xtap [expr {$ycap + 17.8}]]
