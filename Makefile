@@ -19,13 +19,13 @@ measure-test:
 model: build/model/centre
 
 # RF core: GDS with the EXTBlock of its rppd, and a capacitance netlist with the fingers of each
-# transistor merged, which the receiver benches simulate
+# transistor joined, which the receiver benches simulate. The core holds eighteen rppd.
 layout: build/layout/rf_core.gds
 
-build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py
+build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py layout/merge.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/rf_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
-	test -s build/layout/rf_core.spice
+	$(PYTHON) layout/merge.py build/layout/rf_core_fingers.spice build/layout/rf_core.spice 18
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/rf_core.gds
 
 # Every configuration, then the open items that signoff/pending lists

@@ -169,3 +169,39 @@ AC part of hpf_clocked at typical read their capacitance 6.9 pF against 4.7 pF a
 5% high. A first sense that took its DC from the HPF midpoint made the shunt a
 transconductance from x to y below the sense corner, and the loop peaked at 1 MHz. No shunt
 sits at y.
+
+Extracted core simulated finger by finger
+-----------------------------------------
+Magic extracts every finger of a generated transistor as a device of its own, so the drawn
+core came out with about 1,900 MOS devices against 56 on the schematic. The receiver benches
+are bound by device evaluation, so that netlist would have multiplied their CPU time many
+times over. make layout now writes its own capacitance netlist from a flat copy of the core
+with `ext2spice merge aggressive`, which joins the parallel fingers of each transistor into
+one device with m. The kit's models scale the mismatch of a device by m, so a merged device
+draws the same spread as the schematic's. signoff/rf_core.toml and signoff/cobafer.toml name
+this netlist as the extraction, and the LVS of rf_core compares it with the schematic.
+
+Probes lost their nets in the extracted core
+--------------------------------------------
+The benches probe inner nets of the core (the gates of the six units, the RF nodes), which
+signoff renames from the schematic's xlna_p.gate to xlna_p_gate. Magic named those nets after
+the labels that the generators put on their terminals (lna_p_b_mp.G), and core_ratio stopped
+with "no such vector". The flat copy that is extracted now loses the generators' labels and
+gets the ports and those inner names as its only labels.
+
+Floating nodes at the rppd bodies
+---------------------------------
+The extracted netlist carried one node per rppd that only capacitors touched, the body of
+the resistor, so the operating point of core_ratio needed gmin stepping and converged only
+through the transient fallback. The kit's rppd model holds the body capacitance already.
+make layout drops every capacitor on those eighteen nodes and stops if any other floating
+node appears.
+
+m moved with the gate wiring
+----------------------------
+core_ratio first read the feedback unit at 1 MHz, where its input divider is resistive, and
+the LNA unit at 2.4 GHz, where its divider is capacitive. On the extracted core m came to
+1.057 to 1.103 (limit 1.1), because the 150 fF of wiring on each unit's gate lowered only the
+LNA's capacitive division. Both units are now read where their dividers are capacitive, the
+feedback unit at 100 MHz, the offset of the iip3 row's first tone, and m reads 1.066 to 1.090
+over the corners and ten mismatch samples.

@@ -772,25 +772,6 @@ proc switching {x0 y0} {
 
 # Core
 
-# Magic leaves the body of each rppd as a node of its own, with only capacitance on it. The
-# kit's rppd model carries that capacitance already, and the node would have no DC path, so
-# every capacitor on it is dropped.
-proc drop_floating {path} {
-    set file [open $path]
-    set lines [split [read $file] "\n"]
-    close $file
-    set floating {}
-    foreach line $lines {
-        if {[string match {C*\*\*FLOATING*} $line]} { lappend floating [lindex $line 1] }
-    }
-    set file [open $path w]
-    foreach line $lines {
-        if {[string match C* $line] && ([lindex $line 1] in $floating || [lindex $line 2] in $floating)} continue
-        puts $file $line
-    }
-    close $file
-    return [llength $floating]
-}
 
 # LNA outputs to the output capacitors, on TopMetal1 over the array
 proc outputs {pins} {
@@ -880,9 +861,8 @@ proc build {} {
     ports $pins
     gds write rf_core.gds
 
-    # Capacitance netlist for simulation: Magic's flat extraction with the fingers of every
-    # transistor merged into one device with m, which the kit's models scale mismatch by.
-    # The generators' own labels go first, because Magic would name the nets after them.
+    # Flat capacitance netlist for simulation, which layout/merge.py reduces to one device per
+    # transistor. The generators' own labels go first, because Magic would name nets after them.
     cellname rename rf_core rf_core_drawn
     flatten rf_core
     load rf_core
@@ -893,12 +873,8 @@ proc build {} {
     inner_names $x0 $y0
     extract all
     ext2spice lvs
-    ext2spice merge aggressive
     ext2spice cthresh 0
-    ext2spice -o rf_core.spice
-    if {[drop_floating rf_core.spice] != 18} {
-        error "the extracted netlist has floating nodes besides the eighteen rppd bodies"
-    }
+    ext2spice -o rf_core_fingers.spice
 }
 
 if {[catch build message]} {
