@@ -827,13 +827,13 @@ proc ports {pins} {
     }
 }
 
-# Names of the inner nets that the benches probe, as signoff writes the schematic's names
+# Names of the inner nets that the benches probe, as the schematic has them
 proc inner_names {x0 y0} {
     global extent capacitor_x
     foreach {unit c} $capacitor_x {
         set y [gate_track $unit]
         box [at [expr {$c - 5.1}]] [at [expr {$y - 0.1}]] [at [expr {$c - 4.9}]] [at [expr {$y + 0.1}]]
-        label x${unit}_gate c metal3
+        label x${unit}.gate c metal3
     }
     foreach name {rfnode_p rfnode_n} x [list [expr {$x0 + 60.6}] [expr {$x0 + 105.2}]] {
         box [at [expr {$x - 0.1}]] [at [expr {$y0 + 90}]] [at [expr {$x + 0.1}]] [at [expr {$y0 + 90.2}]]

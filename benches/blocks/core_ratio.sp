@@ -7,8 +7,16 @@ vdd vdd 0 {vdd}
 * worst. At 1.45 V it reads 1.0 to 1.3% low against an ideal source on the RF node.
 vgate vgate 0 1.45
 
+* The core sits one level down, as in the receiver benches, where its inner nets keep the
+* schematic's names (xholder.xcore.xlna_p.gate) on the schematic and extracted alike.
+.subckt holder rf_p rf_n tia_ip tia_in tia_qp tia_qn fb_ip fb_in fb_qp fb_qn
++ x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn d0 d90 d180 d270 vgate vbias_gm en enb vdd vss
 xcore rf_p rf_n tia_ip tia_in tia_qp tia_qn fb_ip fb_in fb_qp fb_qn
-+ x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn 0 0 0 0 vgate vbias_gm vdd 0 vdd 0 rf_core
++ x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn d0 d90 d180 d270 vgate vbias_gm en enb vdd vss rf_core
+.ends holder
+
+xholder rf_p rf_n tia_ip tia_in tia_qp tia_qn fb_ip fb_in fb_qp fb_qn
++ x_ip x_in x_qp x_qn y_ip y_in y_qp y_qn 0 0 0 0 vgate vbias_gm vdd 0 vdd 0 holder
 
 * RF inputs
 vrf_p rf_p 0 dc 0 ac 0
@@ -40,7 +48,7 @@ vx_qn x_qn 0 dc {guess}
 .control
 * trip point of the LNA units
 op
-let trip = (v(xcore.xlna_p.gate) + v(xcore.xlna_n.gate))/2
+let trip = (v(xholder.xcore.xlna_p.gate) + v(xholder.xcore.xlna_n.gate))/2
 echo "trip_v = $&trip"
 foreach source vbias vfb_ip vfb_in vfb_qp vfb_qn vtia_ip vtia_in vtia_qp vtia_qn vy_ip vy_in vy_qp vy_qn vx_ip vx_in vx_qp vx_qn
   alter $source dc = trip
