@@ -6,7 +6,7 @@
 .subckt rotation if_ip if_in if_qp if_qn tia_ip tia_in tia_qp tia_qn vss
 * I from Q
 xrip if_qn tia_ip vss rppd w=1u l=28.2u b=0
-* 7.3 kOhm, k = Rf/Rx = 0.535
+* 7.3 kOhm, k = Rf/Rx = 0.73, which the drawn core's RF node wants
 xcip if_qn tia_ip cap_cmim w=21.2u l=21.2u
 * 0.68 pF, k times Cf, so that k holds up to the TIA pole
 xrin if_qp tia_in vss rppd w=1u l=28.2u b=0

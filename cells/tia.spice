@@ -6,11 +6,12 @@
 * amplifier, 2 unit inverters
 xn out in vss vss sg13_lv_nmos w=84u l=0.3u ng=84
 xp out in vdd vdd sg13_lv_pmos w=168u l=0.3u ng=84
-* Rf, 3.9 kOhm at typical, for 1 dB of margin on the open gain at slow_hot
-xrf in out vss rppd w=2u l=29.9u
-* Cf, 1.27 pF, a 29 MHz pole with Rf. A smaller Cf raises the common-mode transimpedance
+* Rf, 5.3 kOhm at typical. It was 3.9 kOhm on the schematic alone, and the drawn core's RF node
+* and LO wiring took 1.5 to 3 dB of the open gain (doc/failures.rst).
+xrf in out vss rppd w=2u l=40.7u
+* Cf, 0.94 pF, a 29 MHz pole with Rf. A smaller Cf raises the common-mode transimpedance
 * at 200 to 500 MHz, where the common-mode loop peaks, and speeds the pair's common-mode loop.
-xcf in cz cap_cmim w=29u l=29u
+xcf in cz cap_cmim w=24.9u l=24.9u
 * The triode in series with Cf puts a zero on the second pole of the CM loop, about 120 Ohm
 * at typical, 220 Ohm slow and 68 Ohm fast. Keep it a MOS. A fixed resistor that helps the
 * slow corners lifts the fast corner's loop gain near 2 GHz.

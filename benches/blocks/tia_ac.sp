@@ -59,7 +59,7 @@ xl_dm outp_dm outn_dm vcm_dm if_load
 
 * Rf at this corner, same geometry as xrf in cells/tia.spice
 irf 0 rf dc 0 ac 1
-xrf rf 0 0 rppd w=2u l=29.9u
+xrf rf 0 0 rppd w=2u l=40.7u
 
 * CMFB loop broken between the diode node and the injector gates, built from the parts of
 * tia. Copy 1 injects a voltage in series, copy 2 a current, for Middlebrook's method.
