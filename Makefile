@@ -5,7 +5,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
-.PHONY: setup test measure-test model layout signoff typical centre crossings clean
+.PHONY: setup test measure-test model layout pictures signoff typical centre crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
@@ -27,6 +27,11 @@ build/layout/rf_core.gds: layout/rf_core.tcl layout/extblock.py layout/merge.py
 	cd build/layout && $(MAGIC) ../../layout/rf_core.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON) layout/merge.py build/layout/rf_core_fingers.spice build/layout/rf_core.spice 18
 	$(KLAYOUT_PYTHON) layout/extblock.py build/layout/rf_core.gds
+
+# Floor plan and drawing of the core for the documents
+pictures: build/layout/rf_core.gds
+	$(KLAYOUT_PYTHON) layout/pictures.py $< doc/floorplan.png doc/rf_core_layout.png \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # Every configuration, then the open items that signoff/pending lists
 signoff:

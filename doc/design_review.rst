@@ -72,8 +72,10 @@ First review
      - The RF node pole rotates the loop at fLO and parts the channel edges.
      - medium
      - The model carries Zo(w) with r_o and c_o of the RF node, and rx_closed reads the
-       +2 and -2 MHz tones.
-     - gain2_db and gainm2_db of rx_closed
+       +2 and -2 MHz tones. The drawn core keeps each RF node to four short source buses
+       on its Co plate, 122 fF in all (doc/design.md, section "RF core layout").
+     - gain2_db and gainm2_db of rx_closed, which simulates the extracted core; the rows
+       channel_tilt and qi_angle, missed with the core extracted and pending
    * - 9
      - A fixed divider for vgate gives 18% on-time at slow_cold or overlapping pulses
        elsewhere.
@@ -88,8 +90,10 @@ First review
    * - 11
      - The IIP3 estimate starts at the 0 dBm limit.
      - medium
-     - The gm3 of the units is read at every corner for the model.
-     - iip3 (model_mismatch), not built yet, listed as pending
+     - The gm3 of the units is read at every corner for the model. The units are drawn in
+       halves in common centroid, so that m = Gfb/Glna holds under gradients and mismatch.
+     - unit_ratio of signoff/rf_core.toml (m on the extracted core, ten mismatch samples at
+       every corner, 0.9 to 1.1); iip3 (model_mismatch), not built yet, listed as pending
    * - 12
      - LO skew of 10 ps was quoted as 17 degrees.
      - low
@@ -164,7 +168,8 @@ what covers it now.
        at 0.11 to 0.79 dB and both edges at 1.79 to 2.54 MHz. The settled Q/I angle still
        reaches 6.4 deg at slow_hot, listed as pending.
      - the project's rows qi_angle, channel_tilt, edge_low_transistors and
-       edge_high_transistors; the RF node bench rf_node and the rotation bench feed
+       edge_high_transistors, now on the extracted core, where the tilt and the angle miss
+       at the slow corners (pending); the RF node bench rf_node and the rotation bench feed
        `make centre`
    * - 2
      - To follows gm Rf, and the kit's resistor and MIM corners move on their own, which
@@ -182,7 +187,7 @@ what covers it now.
        from 80 ns, and the receiver benches run at a 10 ps maximum step with trtol 40,
        rx_closed and rx_open with a smooth LO source, each change with a comparison run
        recorded in its deck.
-     - the CPU time of .ci/run, recorded in the README
+     - the CPU time of .ci/run with the core extracted, recorded in the README
    * - 4
      - The common-mode loop peaks at 0.47 to 0.75 where its phase crosses zero.
      - medium
@@ -193,9 +198,12 @@ what covers it now.
    * - 5
      - gain_open read 15.06 dB at slow_hot.
      - high
-     - Rf 3.9 kOhm and 40 um switches. rx_open reads 16.41 dB at slow_hot, below the 1 dB
-       of margin aimed at, listed as pending.
-     - gain_open, and the fault fb_en_inverted now that gain_open holds
+     - Rf 3.9 kOhm and 40 um switches gave 16.34 dB at slow_hot on the schematic, below the
+       1 dB of margin aimed at. The drawn core cost 1.5 to 3 dB, and Rf 5.3 kOhm took back
+       1.6, so the extracted core reads 14.97 dB at slow_hot (doc/failures.rst, "gain_open
+       lost with the core drawn"), listed as pending.
+     - gain_open on the extracted core; the fault fb_en_inverted, which stays open while
+       gain_open misses
    * - 6
      - The TIA and vgate loops were judged only outside the sign-off, and benches/block_run
        kept its own corner table.

@@ -205,3 +205,63 @@ the LNA unit at 2.4 GHz, where its divider is capacitive. On the extracted core 
 LNA's capacitive division. Both units are now read where their dividers are capacitive, the
 feedback unit at 100 MHz, the offset of the iip3 row's first tone, and m reads 1.066 to 1.090
 over the corners and ten mismatch samples.
+
+LO swing lost in the first drawing of the LO stage
+--------------------------------------------------
+The first drawing ran the four LO inputs as parallel Metal3 buses at 0.7 um pitch along the
+whole driver row. Inside the core each carried 76 to 94 fF, 23 fF of it to each neighbouring
+phase, which falls while its neighbour rises, and d0 carried 22.8 fF to vgate. Each switch
+gate carried 43 to 45 fF against the 15 fF assumed. rx_open at slow_hot read 5.66 dB (that
+layout extracted as at commit 492186f), and a run that saved the gates showed the down
+quad's gate at phase 0 swinging 0.60 to 1.03 V against 0.45 to 1.43 V on the schematic. The
+up and down drivers of each phase now stand side by side on one short input link with one
+pin, the gate branches run on Metal5, and the switches and drivers take their gate contacts
+on one side. The LO inputs carry 25 fF with nothing to each other, the gate nodes 29 to
+32 fF, the RF nodes 122 fF against 157, and rx_open at slow_hot read 13.33 dB.
+
+A netlist merged by Magic's own `ext2spice merge`, which gives the merged device the
+junction areas of one finger times m, had read -9 dB there, because that finger was an edge
+finger with a whole column to itself. layout/merge.py sums the areas of the fingers instead.
+
+gain_open lost with the core drawn
+----------------------------------
+With the LO stage redrawn and Rf still 3.9 kOhm, the extracted core read gain_open at 19.21,
+15.32, 13.33 and 23.21 dB at typical, slow_cold, slow_hot and fast_cold (`signoff run` at
+commit 492186f), against 20.90, 17.54, 16.34 and 24.68 on the schematic (CI of commit
+9f7c3f4). To find where the gain went, rx_open was run at slow_hot on the extracted netlist
+with one group of capacitors taken out at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors taken out
+     - gain_open at slow_hot
+   * - none
+     - 13.33 dB
+   * - RF node to the IF nets (source to drain inside the switches)
+     - 14.31 dB
+   * - RF node to the supplies
+     - 13.63 dB
+   * - switch gates to the supplies
+     - 13.88 dB
+   * - switch gates to other nets
+     - 13.82 dB
+   * - the six unit gates
+     - 13.77 dB
+
+Most of it comes with the generators' finger layout, which the schematic's devices do not
+carry. Three attempts were made:
+
+1. The LO stage redrawn, as in the entry above: gain_open at slow_hot from 5.66 to 13.33 dB.
+2. The LO coupling capacitors 20 um instead of 16.6 um, in the extracted netlist: 13.60 dB.
+   Drivers 1.33 times wider: 12.82 dB, and both: 13.16 dB, since the down quad's lag moves
+   with the drive. Not taken.
+3. Rf 5.3 instead of 3.9 kOhm, with Cf scaled to keep the 29 MHz pole and the rotation
+   network's k rising with Rf to 0.73: rx_open read 14.97 dB at slow_hot, 17.03 at slow_cold
+   and 24.83 at fast_cold, and rx_closed at fast_cold kept its edges at 2.13 and 2.19 MHz and
+   gain_50m at 2.18 dB. Taken (commit 21f8d70).
+
+A larger Rf would lift slow_hot further, but it raises To by the same factor at fast_cold,
+where the drawn core costs least, and narrows the channel there.
+
+gain_open at slow_hot stays about 1 dB short and stands on the pending list with its figure.

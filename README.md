@@ -8,7 +8,10 @@ IF high-pass into an RF band-pass a few MHz wide, so the receiver needs no SAW f
 only tens of picofarads of filter capacitance.
 
 Every block is a self-biased CMOS inverter, a switch or a kit passive (sg13_lv devices,
-rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
+rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/. The RF core (both LNA
+units, the four feedback units in common centroid, both quads, the last LO stage and their
+capacitors) is drawn in Magic from the kit's generators by layout/rf_core.tcl, and every
+receiver bench simulates it extracted.
 
 ```
                     rf_core
@@ -23,46 +26,68 @@ rppd, cap_cmim), written by hand as a SPICE subcircuit in cells/.
 
 ## Results
 
-The figures below come from the schematic (every block as transistors, junction areas
-computed by the models, estimated wire loads), in the CI run of commit 981cc73 (`make test`,
-which runs `signoff run signoff/cobafer.toml` at the four corners of the specification). Its
-last line read SIGNOFF OPEN: everything that failed stands on the pending list. The RF core
-is not drawn yet, so no figure comes from an extracted layout, and the model rows have no
-bench yet.
+The figures below come from `make test` in the CI run of commit COMMIT, which runs `signoff
+run` on signoff/cobafer.toml and signoff/rf_core.toml at the four corners of the
+specification. The receiver benches simulate the RF core extracted (Magic's capacitance
+netlist of the drawn core, with the fingers of each transistor joined by layout/merge.py) and
+the other blocks on the schematic. The schematic column gives the CI run of commit 9f7c3f4,
+before the core was drawn, when the core carried estimated wire loads and the TIA's Rf was
+3.9 kOhm. The last line of cobafer read SIGNOFF OPEN, since everything that failed stands on
+the pending list, and rf_core read SIGNOFF PASS. The model rows have no bench yet.
 
-| Row | Limit | Worst value | Worst corner | Status |
+| Row | Limit | Extracted core, worst | Schematic, worst | Status |
 |---|---|---|---|---|
-| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 16.34 dB | slow_hot | met (20.90 typical, 17.54 slow_cold, 24.68 fast_cold) |
-| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.13 dB | fast_cold | met |
-| s11 at fLO + 20 MHz | at most -10 dB | -14.66 dB | fast_cold | met |
-| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 23.34 dB | typical | met |
-| rejection, the same at every corner | at least 16 dB | 21.27 dB | slow_hot | met |
-| supply_current, LO buffers included | at most 40 mA | 35.75 mA | typical | met |
-| startup, bias nodes within 20 mV | at most 250 ns | 33.5 ns | slow_cold | met |
-| overshoot, differential current step at the HPF | at most 20% | 6.1% | slow_hot | met |
-| overshoot_cm, common-mode current step at the HPF | at most 20% | 0.86% | fast_cold | met |
-| channel_peak (own), mean of the +2 and -2 MHz gains less the +1 MHz gain | at most 0.5 dB | -1.39 dB | slow_hot | met |
-| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 0.81 dB | slow_hot | met |
-| edge_low_transistors and edge_high_transistors (own), fitted edges | 1.6 to 4.0 MHz | 1.79 MHz above the LO | slow_cold | met (1.79 to 2.55 MHz) |
-| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 6.56 deg | slow_hot | unmet, pending (0.23 typical, 3.17 slow_cold, 3.75 fast_cold) |
-| cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.44 | slow_cold | met |
-| tia_cm_phase_margin and vgate_phase_margin (own) | at least 45 deg | 53.9 deg (TIA) | fast_cold | met |
-| switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V | slow_cold | met |
-| units_m and units_gm3_ratio (stretch, 10 mismatch samples a corner) | no limit | m 1.021 to 1.042, gm3 ratio 0.61 to 1.24 | | printed |
+| gain_open, gain at fLO + 20 MHz, feedback disabled | at least 16 dB | 14.97 dB, slow_hot | 16.34 dB, slow_hot | unmet, pending |
+| gain_50m, gain at fLO + 50 MHz, loop closed | at most 3 dB | 2.18 dB, fast_cold | 2.13 dB, fast_cold | met |
+| s11 at fLO + 20 MHz | at most -10 dB | -12.66 dB, slow_cold | -14.66 dB, fast_cold | met |
+| rejection_typical, gain at +1 MHz less gain at +50 MHz | at least 16 dB | 22.89 dB | 23.34 dB | met |
+| rejection, the same at every corner | at least 16 dB | 19.15 dB, slow_hot | 21.27 dB, slow_hot | met |
+| supply_current, LO buffers included | at most 40 mA | 36.95 mA, typical | 35.75 mA, typical | met |
+| startup, bias nodes within 20 mV | at most 250 ns | 33.8 ns, slow_cold | 33.5 ns, slow_cold | met |
+| overshoot, differential current step at the HPF | at most 20% | 6.55%, slow_cold | 6.1%, slow_hot | met |
+| overshoot_cm, common-mode current step at the HPF | at most 20% | 1.00%, slow_hot | 0.86%, fast_cold | met |
+| channel_peak (own) | at most 0.5 dB | -0.61 dB, slow_hot | -1.39 dB, slow_hot | met |
+| channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 1.99 dB, slow_hot | 0.81 dB, slow_hot | unmet, pending |
+| edge_low_transistors and edge_high_transistors (own) | 1.6 to 4.0 MHz | 1.64 to 3.30 MHz | 1.79 to 2.55 MHz | met |
+| qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 15.22 deg, slow_hot | 6.56 deg, slow_hot | unmet, pending |
+| cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.511, slow_cold | 0.44, slow_cold | unmet, pending |
+| tia_cm_phase_margin (own) | at least 45 deg | 39.4 deg, fast_cold | 53.9 deg, fast_cold | unmet, pending |
+| vgate_phase_margin (own) | at least 45 deg | 70.6 deg, fast_cold | 70.6 deg, fast_cold | met |
+| switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V, slow_cold | 1.05 V, slow_cold | met |
+| unit_ratio (rf_core), Gfb/Glna at the core's pins, 10 mismatch samples a corner | 0.9 to 1.1 | UNIT_RATIO | | met |
 | rejection_model, edge_low, edge_high, iip3, model_agreement | as the specification sets them | | | not built, pending |
-| nf (stretch), DSB NF estimate at 2 MHz | at most 10 dB | | | not built |
 
-The fault fb_en_inverted is caught by gain_open. The channel is centred by a rotation
-network between the IF pairs and a down-quad LO that lags the up quad's (doc/design.md,
-section "Channel centring"), and the common-mode loop is cut at the TIA outputs (section
-"Common-mode control"). gain_open at slow_hot and gain_50m at fast_cold hold their limits
-with 0.34 and 0.87 dB to spare, short of the 1 dB aimed at before the core is drawn, and
-that stands on the pending list. The crossed corners are in doc/crossings.md.
+gain_open reads 20.84, 17.03, 14.97 and 24.83 dB at typical, slow_cold, slow_hot and
+fast_cold with the core extracted, against 20.90, 17.54, 16.34 and 24.68 on the schematic.
+Drawing the core cost 1.5 to 3.0 dB at the same Rf (19.21, 15.32, 13.33 and 23.21 dB extracted
+with Rf 3.9 kOhm, `signoff run` at commit 492186f), most of it at the slow corners, and Rf
+5.3 kOhm took back about 1.6 dB. doc/failures.rst ("gain_open lost with the core drawn")
+gives the breakdown and the three attempts. Because gain_open misses at slow_hot without any
+fault, the fault fb_en_inverted, which gain_open is to catch, can catch nothing and stands on
+the pending list too. The larger RF node turns the loop further, so the channel tilts by up
+to 2 dB and the Q/I angle reaches 15 deg at slow_hot, and the higher Rf cost the TIA's
+common-mode loop its margin at fast_cold. The block benches units, cm_loop, lo_chain and
+vgate_loop run the core's sub-blocks on the schematic, so their rows do not see the layout.
+The crossed corners in doc/crossings.md come from the schematic at commit 981cc73.
+
+## RF core layout
+
+![RF core](doc/rf_core_layout.png)
+
+The core measures about 190 by 410 um (AREA um2). signoff/rf_core.toml (kind analog) finds
+no error in the kit's DRC decks (main and maximal, without density and antenna rules) and
+matches the extracted netlist to the schematic, and its row unit_ratio holds m = Gfb/Glna of
+the extracted core within 0.9 to 1.1 at every corner over ten fixed-seed mismatch samples. A
+patch that draws one half of a feedback unit with 30 nmos fingers instead of 31
+(tests/faults/gfb_fingers.patch) is caught by its LVS. The floor plan, the layers, the
+extraction and the capacitance of the main nets are in doc/design.md, section "RF core
+layout".
 
 ## Running it
 
-The project needs ngspice 45, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy and scipy, and `signoff`, the sign-off command of this workplace. signoff judges
+The project needs ngspice 45, Icarus Verilog, Magic 8.3, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with numpy and scipy, KLayout's Python module (`$PYTHON_EXE` where it has one, or
+the klayout package from PyPI), and `signoff`, the sign-off command of this workplace. signoff judges
 every row of the specification at every corner; only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list
 (signoff/pending).
@@ -70,7 +95,8 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 | Command | What it does |
 |---|---|
 | `make setup typical` | installs the Python packages, then runs every bench of signoff/cobafer.toml at the typical corner, two at a time, and prints their figures |
-| `make test` | the measurement tests, the model build and `signoff run` on every configuration in signoff/ (this is what CI runs) |
+| `make layout` | draws the RF core (build/layout/rf_core.gds) and writes its capacitance netlist (build/layout/rf_core.spice) |
+| `make test` | the measurement tests, the model build, `make layout` and `signoff run` on every configuration in signoff/ (this is what CI runs) |
 
 Other targets: `make centre` runs the block benches through the loop equations at the
 four corners, and `make crossings` runs the block benches and rx_open at the sixteen
@@ -109,7 +135,8 @@ and benches/rx_step.sp, and 26 in this CI run. `make crossings` is not part of C
 
 ## Documents
 
-- doc/design.md: the blocks, their sizes, the common-mode control, the channel centring and the design centre.
+- doc/design.md: the blocks, their sizes, the common-mode control, the channel centring, the design centre and the RF core layout.
+- doc/floorplan.png and doc/rf_core_layout.png: the floor plan and the drawing of the RF core, made by layout/pictures.py from the GDS.
 - doc/crossings.md: the crossed corners, generated by `make crossings`.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/failures.rst: the design failures met so far, with cause and fix.

@@ -15,19 +15,20 @@ centring").
 
 | Block | File | Circuit | Size at typical |
 |---|---|---|---|
-| LNA unit | cells/lna_gm.spice | inverter 62/124 um, L 0.3 um, Cc 4.5 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 15.3 mS, 1.22 mA |
+| LNA unit | cells/lna_gm.spice, cells/gm_half.spice | two halves of inverter 31/62 um, L 0.3 um, Cc 4.5 pF, 12 kOhm self-bias, Co 4 pF, enable devices held on | 15.3 mS, 1.22 mA |
 | Feedback unit | cells/gm_fb.spice | the LNA unit, Cc 4.5 pF with 2.1 kOhm across it and 15 kOhm to vbias_gm, enable devices on fb_en | 15.1 mS at 1 MHz |
 | Quads | cells/mixer_quad.spice | 8 NMOS 40 um, L 0.13 um | 36 Ohm on (down quad) |
 | Last LO stage | cells/lo_driver.spice | per phase an up-quad inverter 30/60 um and a down-quad inverter 12/24 um, each with 0.42 pF MIM into its gates and 6.4 kOhm to vgate | down quad 8.7 ps behind the up quad |
 | LO pre-drivers and vgate | cells/lo_buffer.spice | three inverters per phase, vgate from a replica switch held at 4 uA | 9.0 mA with the last stage |
-| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 3.9 kOhm, Cf 1.27 pF, a common-mode loop and a diode and cross common-mode shunt at the outputs per pair | 29 MHz pole, 5.5 mA a pair |
-| Rotation network | cells/rotation.spice | 7.3 kOhm with 0.68 pF from each IF pin into a TIA input of the other pair | k = 0.535 |
+| TIA pair | cells/tia.spice | inverter 84/168 um, Rf 5.3 kOhm, Cf 0.94 pF, a common-mode loop and a diode and cross common-mode shunt at the outputs per pair | 29 MHz pole, 5.5 mA a pair |
+| Rotation network | cells/rotation.spice | 7.3 kOhm with 0.68 pF from each IF pin into a TIA input of the other pair | k = 0.73 |
 | HPF | cells/hpf.spice | 1.5 kOhm from each side to a midpoint bypassed by 1.0 pF, 4.7 pF in series, common-mode shunt 84/168 um per side | channel edges 2.1 and 2.3 MHz |
 | Bias | cells/bias.spice | shorted quarter units for vbias_gm and vcm_if, two inverters for fb_en | 0.5 mA |
-| Core and top | cells/rf_core.spice, cells/rx_netlist.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads | |
+| Core and top | cells/rf_core.spice, cells/rx_netlist.spice, cells/rx_top.spice | the blocks, the 100 Ohm termination and estimated wire loads between the blocks, the core drawn (section "RF core layout") | |
 
 The figures at typical come from the block benches (units, lo_chain, tia_ac, rotation) and
-rx_closed, run with signoff sim on the schematic.
+rx_closed, run with signoff sim on the schematic before the core was drawn, when Rf was
+3.9 kOhm and Cf 1.27 pF.
 
 Every self-biased node sits at the trip point of its own inverter, about 0.54 V at
 typical. The RF node and the TIA inputs sit at the TIA's trip point, the TIA outputs at
@@ -98,6 +99,20 @@ the corners. At k = 0.56 it read 4.6 deg at slow_hot and -6.1 deg at fast_cold, 
 holds every corner within 5 degrees, and qi_angle stays on the pending list. The tilt meets
 its 1 dB at every corner.
 
+The drawn core has 122 fF on each RF node against the 40 fF assumed above, and it turns the
+loop further as the MOS slows. With Rf 5.3 kOhm, which raises k to 0.73, the extracted core
+reads (signoff run at commit 21f8d70):
+
+| Corner | Settled Q/I angle | Tilt +2/-2 MHz | Edge below | Edge above | Gain at +50 MHz |
+|---|---|---|---|---|---|
+| typical | 4.77 deg | 0.71 dB | 2.30 MHz | 1.96 MHz | -0.79 dB |
+| slow_cold | 9.47 deg | 1.35 dB | 2.25 MHz | 1.64 MHz | -3.01 dB |
+| slow_hot | 15.22 deg | 1.99 dB | 3.30 MHz | 2.00 MHz | -2.49 dB |
+| fast_cold | 0.29 deg | 0.08 dB | 2.13 MHz | 2.19 MHz | 2.18 dB |
+
+The turn now spreads over 15 deg, so neither the tilt at the slow corners nor the angle can
+be centred by k alone. Both stand on the pending list.
+
 ## Design centre
 
 The centre was chosen with the loop equations of model/cobafer_rx.sv, which follow
@@ -143,3 +158,67 @@ with the supply, because the compensation capacitor of its replica loop returns 
 so starts the pass device on (20 ns after the ramp at slow_cold, lo_chain.sp). rx_closed
 reads the settling of every bias node: 19 to 34 ns after the supply reaches 90% (CI run of
 commit ad4ac5f, schematic).
+
+## RF core layout
+
+The RF core is drawn by layout/rf_core.tcl, one Magic script that places the kit's
+generated transistors, rppd and cap_cmim and wires them on fixed layers. `make layout` runs
+it, adds the EXTBlock layer of the rppd to the GDS (layout/extblock.py) and writes the
+netlist that the receiver benches simulate (below). The core measures about 190 by 410 um.
+
+![Floor plan of the RF core](floorplan.png)
+
+The six transconductor units sit in one array of two rows. Each unit is drawn as two
+halves (cells/gm_half.spice), and the bottom row holds the units in the opposite order of
+the top row, so both halves of every unit lie point-symmetric about the array's centre and
+a linear gradient in either axis moves every unit alike. A dummy column closes each row.
+Each half is a stack of its four devices from the shared vss rail outwards: the nmos enable
+device, the nmos, the pmos and the pmos enable device. Metal3 combs join sources and drains
+between neighbouring devices, and Metal4 risers take gate, output and enables up to a
+channel of Metal3 tracks above the array.
+
+| Top row, left to right | FB I+ | FB Q+ | LNA+ | LNA- | FB Q- | FB I- |
+|---|---|---|---|---|---|---|
+| Bottom row | FB I- | FB Q- | LNA- | LNA+ | FB Q+ | FB I+ |
+
+The six input capacitors stand in three rows of two above the channel, the p units on the
+left and the n units on the right, with the bias resistors between them and the channel.
+Below the array, the two Co capacitors flank the sixteen switches, so that each RF node is a
+Co bottom plate with four short source buses. Each row pair holds the up and down switch of
+one phase, and each row's gate node is tapped on the centre line. The eight drivers of the
+last LO stage stand in one row underneath, the up and down driver of each phase side by
+side on one short input link.
+
+| Layer | Use |
+|---|---|
+| Metal1, Metal2 | the generators' devices, guard rings, gate straps |
+| Metal3 | source and drain combs, rails, channel tracks |
+| Metal4 | risers, lanes beside the capacitors, IF and LO pins |
+| Metal5 | capacitor bottom plates, LO gate branches and down-quad trunks |
+| TopMetal1 | capacitor top plates, the LNA outputs over the array to Co |
+
+### Extraction
+
+Magic extracts every finger of a generated transistor as a device of its own. layout/merge.py
+joins the fingers of each transistor into one device with the sum of their junction areas
+and perimeters, drops the dummies, and drops the capacitors on the bodies of the rppd, which
+the kit's model already holds. The result keeps every capacitor that Magic extracts, names
+the probed inner nets as the schematic does, and is what signoff/cobafer.toml and
+signoff/rf_core.toml simulate. signoff/rf_core.toml holds it against the schematic (LVS) and
+runs the kit's DRC decks on the GDS.
+
+The extracted capacitance of the main nets, from `make layout` at commit 21f8d70, against
+what the schematic assumed before the core was drawn:
+
+| Net | Schematic | Extracted |
+|---|---|---|
+| RF node, each side | 40 fF | 122 fF |
+| switch gate node, each of eight | 15 fF | 29 to 32 fF |
+| LO driver output | none | 25 to 45 fF |
+| LO input d0 to d270 inside the core | none | 25 fF |
+| unit gate | none | 147 to 163 fF |
+| feedback output x | 10 fF | 80 to 84 fF |
+
+Most of the RF node's capacitance is the coupling between source and drain columns inside
+the switches (about 9.4 fF a switch), and most of a unit gate's is its gate straps against
+the guard rings and supplies. Both come with the generators' finger layout.
