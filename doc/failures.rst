@@ -203,8 +203,8 @@ core_ratio first read the feedback unit at 1 MHz, where its input divider is res
 the LNA unit at 2.4 GHz, where its divider is capacitive. On the extracted core m came to
 1.057 to 1.103 (limit 1.1), because the 150 fF of wiring on each unit's gate lowered only the
 LNA's capacitive division. Both units are now read where their dividers are capacitive, the
-feedback unit at 100 MHz, the offset of the iip3 row's first tone, and m reads 1.066 to 1.090
-over the corners and ten mismatch samples.
+feedback unit at 100 MHz, the offset of the iip3 row's first tone, and m reads 1.063 to 1.081
+over the corners and ten mismatch samples (signoff/rf_core.toml, the core at commit 23f04fe).
 
 LO swing lost in the first drawing of the LO stage
 --------------------------------------------------

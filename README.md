@@ -54,7 +54,7 @@ the pending list, and rf_core read SIGNOFF PASS. The model rows have no bench ye
 | tia_cm_phase_margin (own) | at least 45 deg | 39.4 deg, fast_cold | 53.9 deg, fast_cold | unmet, pending |
 | vgate_phase_margin (own) | at least 45 deg | 70.6 deg, fast_cold | 70.6 deg, fast_cold | met |
 | switch_vgs and switch_vgs_steady (own) | at most 1.65 V | 1.05 V, slow_cold | 1.05 V, slow_cold | met |
-| unit_ratio (rf_core), Gfb/Glna at the core's pins, 10 mismatch samples a corner | 0.9 to 1.1 | UNIT_RATIO | | met |
+| unit_ratio (rf_core), Gfb/Glna at the core's pins, 10 mismatch samples a corner | 0.9 to 1.1 | 1.063 to 1.081 | | met |
 | rejection_model, edge_low, edge_high, iip3, model_agreement | as the specification sets them | | | not built, pending |
 
 gain_open reads 20.84, 17.03, 14.97 and 24.83 dB at typical, slow_cold, slow_hot and
@@ -74,7 +74,7 @@ The crossed corners in doc/crossings.md come from the schematic at commit 981cc7
 
 ![RF core](doc/rf_core_layout.png)
 
-The core measures about 190 by 410 um (AREA um2). signoff/rf_core.toml (kind analog) finds
+The core measures about 190 by 410 um (76,420 um2 by signoff). signoff/rf_core.toml (kind analog) finds
 no error in the kit's DRC decks (main and maximal, without density and antenna rules) and
 matches the extracted netlist to the schematic, and its row unit_ratio holds m = Gfb/Glna of
 the extracted core within 0.9 to 1.1 at every corner over ten fixed-seed mismatch samples. A
