@@ -173,21 +173,23 @@ sits at y.
 Extracted core simulated finger by finger
 -----------------------------------------
 Magic extracts every finger of a generated transistor as a device of its own, so the drawn
-core came out with about 1,900 MOS devices against 56 on the schematic. The receiver benches
+core came out with 1,908 MOS devices against 80 on the schematic. The receiver benches
 are bound by device evaluation, so that netlist would have multiplied their CPU time many
-times over. make layout now writes its own capacitance netlist from a flat copy of the core
-with `ext2spice merge aggressive`, which joins the parallel fingers of each transistor into
-one device with m. The kit's models scale the mismatch of a device by m, so a merged device
-draws the same spread as the schematic's. signoff/rf_core.toml and signoff/cobafer.toml name
-this netlist as the extraction, and the LVS of rf_core compares it with the schematic.
+times over. make layout now writes its own capacitance netlist from a flat copy of the core,
+and layout/merge.py joins the fingers of each transistor into one device with ng fingers and
+the sum of their junction areas, as the schematic writes it. The kit's models scale the
+mismatch of a device by its whole area, so a joined device draws the same spread as the
+schematic's. signoff/rf_core.toml and signoff/cobafer.toml name this netlist as the
+extraction, and the LVS of rf_core compares it with the schematic.
 
 Probes lost their nets in the extracted core
 --------------------------------------------
 The benches probe inner nets of the core (the gates of the six units, the RF nodes), which
-signoff renames from the schematic's xlna_p.gate to xlna_p_gate. Magic named those nets after
-the labels that the generators put on their terminals (lna_p_b_mp.G), and core_ratio stopped
-with "no such vector". The flat copy that is extracted now loses the generators' labels and
-gets the ports and those inner names as its only labels.
+the receiver benches reach through rx_top as xrx.xcore.xlna_p.gate. Magic named those nets
+after the labels that the generators put on their terminals (lna_p_b_mp.G), and core_ratio and
+rx_closed stopped with "no such vector". The flat copy that is extracted now loses the
+generators' labels and gets the ports and the schematic's inner names (xlna_p.gate) as its
+only labels, and core_ratio holds the core one level down, as the receiver benches do.
 
 Floating nodes at the rppd bodies
 ---------------------------------
