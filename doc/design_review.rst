@@ -187,7 +187,8 @@ what covers it now.
        from 80 ns, and the receiver benches run at a 10 ps maximum step with trtol 40,
        rx_closed and rx_open with a smooth LO source, each change with a comparison run
        recorded in its deck.
-     - the CPU time of .ci/run with the core extracted, recorded in the README
+     - the CPU time of .ci/run, recorded in the README. With the core extracted it took 190
+       CPU-minutes (CI of commit e2239d6), over the 160, listed as pending
    * - 4
      - The common-mode loop peaks at 0.47 to 0.75 where its phase crosses zero.
      - medium

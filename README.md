@@ -26,7 +26,7 @@ receiver bench simulates it extracted.
 
 ## Results
 
-The figures below come from `make test` in the CI run of commit COMMIT, which runs `signoff
+The figures below come from `make test` in the CI run of commit e2239d6, which runs `signoff
 run` on signoff/cobafer.toml and signoff/rf_core.toml at the four corners of the
 specification. The receiver benches simulate the RF core extracted (Magic's capacitance
 netlist of the drawn core, with the fingers of each transistor joined by layout/merge.py) and
@@ -110,28 +110,28 @@ by two inverters in the bias cell.
 
 ## Run time
 
-The receiver is simulated whole, with the LO running, so every receiver bench is a long
-transient. The CI run of commit 981cc73 was made on two cores of this machine (`taskset -c
-6,7`, so that signoff ran two benches at a time) and took 69 minutes of wall time and 136
-CPU-minutes (`time` of .ci/run: 134.4 min user, 1.1 min sys), within the 160 that CI allows.
-A run of commit 9f7c3f4 on all eight cores read the same figures in 19 minutes of wall time
-and 130 CPU-minutes (129.1 min user, 1.1 min sys). The CPU time of each ngspice run, read from
-the process table every 10 s during the two-core run:
+The receiver is simulated whole, with the LO running and the RF core extracted, so every
+receiver bench is a long transient. The CI run of commit e2239d6 on all eight cores of this
+machine (a clean clone beside a copy of shared/, an empty HOME, `time bash .ci/run`) took 38
+minutes of wall time and 190 CPU-minutes (187.9 min user, 1.6 min sys). That is above the 160
+CPU-minutes that a two-core CI machine allows, and it stands on the pending list. The CPU
+time of each ngspice run, read from the process table every 10 s during that run:
 
-| Bench | Simulated | CPU time a corner |
-|---|---|---|
-| rx_closed | 1.15 us | 12.7 to 13.6 min, the longest single run |
-| rx_step | 750 ns | 10.6 to 11.5 min |
-| rx_open | 130 ns | 1.3 to 1.4 min, and 1.0 on the fault's rerun |
-| lo_chain | 80 ns | 2.3 to 4.0 min |
-| units | 2.7 and 50 ns | under 0.5 min a sample, ten samples |
+| Bench | Simulated | CPU time a corner | Before the core was drawn |
+|---|---|---|---|
+| rx_closed | 1.15 us | 18.9 to 20.0 min, the longest single run | 12.7 to 13.6 min |
+| rx_step | 750 ns | 16.8 to 18.2 min | 10.6 to 11.5 min |
+| rx_open | 130 ns | 2.0 min, and 2.1 to 2.2 on the fault's rerun | 1.3 to 1.4 min |
+| lo_chain | 80 ns | 2.0 to 3.0 min | 2.3 to 4.0 min |
+| units | 2.7 and 50 ns | about 0.1 min a sample, ten samples a corner | under 0.5 min |
 
-The receiver benches take a 10 ps maximum step with trtol 40, and rx_closed and rx_open a
-smooth LO source without breakpoints. At typical the three took 55 CPU-minutes before
-these changes, in the comparison runs recorded in benches/rx_closed.sp, benches/rx_open.sp
-and benches/rx_step.sp, and 26 in this CI run. `make crossings` is not part of CI and took
-255 CPU-minutes (47 minutes on six cores at commit 981cc73), most of it hpf_clocked at 7 to
-12 minutes a crossing.
+The receiver benches cost about half as much again as on the schematic of commit 981cc73
+(two-core run, 136 CPU-minutes in all). The units are now two halves each, so the core holds
+80 transistors against 56, and the extracted netlist adds 739 capacitors and the inner nets
+of the halves. Moving the extracted coupling capacitors under 0.5 fF to ground left rx_open
+at typical at the same CPU time (132 s either way, one run each). signoff/rf_core.toml,
+with DRC, LVS and 40 runs of core_ratio, takes about 2 CPU-minutes, and `make layout` half a
+minute. `make crossings` is not part of CI and took 255 CPU-minutes at commit 981cc73.
 
 ## Documents
 
