@@ -267,3 +267,15 @@ A larger Rf would lift slow_hot further, but it raises To by the same factor at 
 where the drawn core costs least, and narrows the channel there.
 
 gain_open at slow_hot stays about 1 dB short and stands on the pending list with its figure.
+
+TIA common-mode margin lost with the smaller Cf
+-----------------------------------------------
+Cf 0.94 pF, which kept the 29 MHz pole with Rf 5.3 kOhm, sped the TIA pair's common-mode
+loop. tia_ac read its phase margin at 39.4 deg at fast_cold and cm_loop 0.511 at slow_cold
+(CI of commit e2239d6). A run with Cf back at 1.27 pF, a 24 MHz pole, and the rotation
+network's capacitors at 0.93 pF to keep k at 0.73 (a CI run on a clean clone, not kept) read
+53.2 deg and 0.45, but it cost the open gain about 0.9 dB (20.03, 16.04, 14.02 and 24.20 dB at
+typical, slow_cold, slow_hot and fast_cold) and put edge_high_transistors at 1.596 MHz at
+slow_cold, under its 1.6 MHz. That run took 29.7 minutes and 177.6 CPU-minutes on eight cores.
+Cf stays at 0.94 pF, and both rows stand on the pending list.
+
