@@ -115,6 +115,22 @@ set stack(vdd_inner) 18.6
 set stack(vdd_bus) 18.95
 set stack(vdd_far) 19.3
 
+# The four devices of a half unit or a dummy column with their guard rings tied, fingers
+# given for en, mn, mp and ep
+proc device_stack {name x y0 dir fingers} {
+    global stack
+    foreach {key value} [array get stack] { set Y($key) [expr {$y0 + $dir * $value}] }
+    lassign $fingers en mn mp ep
+    mos ${name}_en sg13_lv_nmos 2 0.13 $en $x $Y(en)
+    mos ${name}_mn sg13_lv_nmos 1 0.3 $mn $x $Y(mn)
+    mos ${name}_mp sg13_lv_pmos 2 0.3 $mp $x $Y(mp)
+    mos ${name}_ep sg13_lv_pmos 4 0.13 $ep $x $Y(ep)
+    tabs $x [half_width 0.13 $en] [expr {$y0 + $dir * 0.8}] [expr {$Y(en) - $dir * 1.51}]
+    tabs $x [half_width 0.13 $ep] [expr {$Y(ep) + $dir * 2.51}] [expr {$y0 + $dir * 18.3}]
+    bridge $x [half_width 0.13 $en] [expr {$Y(en) + $dir * 1.51}] [expr {$Y(mn) - $dir * 1.01}]
+    bridge $x [half_width 0.13 $ep] [expr {$Y(ep) - $dir * 2.51}] [expr {$Y(mp) + $dir * 1.51}]
+}
+
 # Half of a transconductor unit, from the vss rail at y0 outwards in the direction dir.
 # lanes holds the x offsets of the gate, out, en and ep risers, ends their tracks.
 proc half_unit {name x y0 dir lanes ends} {
@@ -126,17 +142,7 @@ proc half_unit {name x y0 dir lanes ends} {
     set xe [expr {$x + $en_lane}]
     set xp [expr {$x + $ep_lane}]
     set fingers 31
-
-    mos ${name}_en sg13_lv_nmos 2 0.13 22 $x $Y(en)
-    mos ${name}_mn sg13_lv_nmos 1 0.3 $fingers $x $Y(mn)
-    mos ${name}_mp sg13_lv_pmos 2 0.3 31 $x $Y(mp)
-    mos ${name}_ep sg13_lv_pmos 4 0.13 22 $x $Y(ep)
-
-    # guard rings
-    tabs $x [half_width 0.13 22] [expr {$y0 + $dir * 0.8}] [expr {$Y(en) - $dir * 1.51}]
-    tabs $x [half_width 0.13 22] [expr {$Y(ep) + $dir * 2.51}] [expr {$y0 + $dir * 18.3}]
-    bridge $x [half_width 0.13 22] [expr {$Y(en) + $dir * 1.51}] [expr {$Y(mn) - $dir * 1.01}]
-    bridge $x [half_width 0.13 22] [expr {$Y(ep) - $dir * 2.51}] [expr {$Y(mp) + $dir * 1.51}]
+    device_stack $name $x $y0 $dir [list 22 $fingers 31 22]
 
     # sources and drains
     set out_end [expr {max($xo, $x + 9.86) + 0.15}]
@@ -180,14 +186,7 @@ proc half_unit {name x y0 dir lanes ends} {
 proc dummy_column {name x y0 dir} {
     global stack
     foreach {key value} [array get stack] { set Y($key) [expr {$y0 + $dir * $value}] }
-    mos ${name}_en sg13_lv_nmos 2 0.13 4 $x $Y(en)
-    mos ${name}_mn sg13_lv_nmos 1 0.3 4 $x $Y(mn)
-    mos ${name}_mp sg13_lv_pmos 2 0.3 4 $x $Y(mp)
-    mos ${name}_ep sg13_lv_pmos 4 0.13 4 $x $Y(ep)
-    tabs $x [half_width 0.13 4] [expr {$y0 + $dir * 0.8}] [expr {$Y(en) - $dir * 1.51}]
-    tabs $x [half_width 0.13 4] [expr {$Y(ep) + $dir * 2.51}] [expr {$y0 + $dir * 18.3}]
-    bridge $x [half_width 0.13 4] [expr {$Y(en) + $dir * 1.51}] [expr {$Y(mn) - $dir * 1.01}]
-    bridge $x [half_width 0.13 4] [expr {$Y(ep) - $dir * 2.51}] [expr {$Y(mp) + $dir * 1.51}]
+    device_stack $name $x $y0 $dir {4 4 4 4}
     lassign [strap 1 $Y(mn) $dir] a0 a1
     lassign [strap 2 $Y(mp) [expr {-$dir}]] b0 b1
     rect metal2 [expr {$x - 1.6}] $y0 [expr {$x + 1.6}] [expr {$dir > 0 ? $a1 : $a0}]

@@ -128,8 +128,7 @@ time of each ngspice run, read from the process table every 10 s during that run
 The receiver benches cost about half as much again as on the schematic of commit 981cc73
 (two-core run, 136 CPU-minutes in all). The units are now two halves each, so the core holds
 80 transistors against 56, and the extracted netlist adds 739 capacitors and the inner nets
-of the halves. Moving the extracted coupling capacitors under 0.5 fF to ground left rx_open
-at typical at the same CPU time (132 s either way, one run each). signoff/rf_core.toml,
+of the halves. signoff/rf_core.toml,
 with DRC, LVS and 40 runs of core_ratio, takes about 2 CPU-minutes, and `make layout` half a
 minute. `make crossings` is not part of CI and took 255 CPU-minutes at commit 981cc73.
 
