@@ -178,7 +178,8 @@ what covers it now.
      - Held by the centre on the locked corners. A constant-gm reference was weighed and
        not built, because the 0.1 V it needs under the unit costs a third of the unit's gm
        at ss and -40 C (doc/design.md, section "Design centre").
-     - `make crossings`, recorded in doc/crossings.md
+     - `make crossings`, recorded in doc/crossings.md. Both channel edges of the extracted
+       core miss at ss, -40 C, 1.26 V with wcs passives, listed as pending (crossing_edges)
    * - 3
      - CI needed 318 CPU-minutes, about twice what a 2-core machine finishes in 120
        minutes.

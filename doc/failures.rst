@@ -279,3 +279,23 @@ typical, slow_cold, slow_hot and fast_cold) and put edge_high_transistors at 1.5
 slow_cold, under its 1.6 MHz. That run took 29.7 minutes and 177.6 CPU-minutes on eight cores.
 Cf stays at 0.94 pF, and both rows stand on the pending list.
 
+Open gain lost with a 50% LO
+----------------------------
+A four-phase LO of 50% duty, as a divide-by-two quadrature divider gives, was run at typical
+on the extracted core with the loop open, a 100 Ohm differential source, IF loads of 1 pF and
+10 kOhm and a tone at fLO + 20 MHz. The open gain fell under the 16 dB of gain_open, which the
+25% pulses meet there. The LO buffers are plain inverter chains, so the switches get the duty
+cycle that arrives at the LO pins, and the gain budget rests on the down-conversion factor of
+25% four-phase switching. The README now states the LO inputs' form under the block diagram.
+That run is not a bench of the project, so no figure of it is given.
+
+Both channel edges under 1.6 MHz at ss, -40 C, 1.26 V
+------------------------------------------------------
+The closed receiver on the extracted core was run at ss, -40 C, 1.26 V with wcs passives, with
+1 mV tones at +-0.5 to +-12 MHz and at +50 MHz from a 100 Ohm differential source, the 25% LO
+through 50 Ohm and IF loads of 1 pF and 10 kOhm. Both -3 dB edges, above and below the LO,
+fell under the 1.6 MHz of edge_low and edge_high, while the rejection held. At 1.26 V the units
+carry more gm than at slow_cold, so To rises and the channel narrows, and at slow_cold the edge
+above the LO already sits just above 1.6 MHz. rx_closed has not been run at that crossing, so
+no figure is given. No fix is made yet, and the crossing stands on the pending list
+(crossing_edges).

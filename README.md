@@ -24,6 +24,11 @@ receiver bench simulates it extracted.
   lo_0 lo_90 lo_180 lo_270 ──► pre-drivers ──► last stage ──┤C├── switch gates at vgate
 ```
 
+The LO inputs lo_0, lo_90, lo_180 and lo_270 take four non-overlapping 25% pulses from 0 V to
+vdd, each a quarter period after the one before. The inverter chains keep the duty cycle, so a
+50% four-phase LO fails gain_open. The figures below come from a 50 Ohm source with 20 ps
+edges (10 to 90%).
+
 ## Results
 
 The figures below come from `make test` in the CI run of commit e2239d6, which runs `signoff
@@ -48,7 +53,7 @@ the pending list, and rf_core read SIGNOFF PASS. The model rows have no bench ye
 | overshoot_cm, common-mode current step at the HPF | at most 20% | 1.00%, slow_hot | 0.86%, fast_cold | met |
 | channel_peak (own) | at most 0.5 dB | -0.61 dB, slow_hot | -1.39 dB, slow_hot | met |
 | channel_tilt (own), +2 MHz gain against -2 MHz gain | at most 1 dB | 1.99 dB, slow_hot | 0.81 dB, slow_hot | unmet, pending |
-| edge_low_transistors and edge_high_transistors (own) | 1.6 to 4.0 MHz | 1.64 to 3.30 MHz | 1.79 to 2.55 MHz | met |
+| edge_low_transistors and edge_high_transistors (own) | 1.6 to 4.0 MHz | 1.64 to 3.30 MHz | 1.79 to 2.55 MHz | met at the four corners; both edges fail at ss, -40 C, 1.26 V (signoff/pending) |
 | qi_angle (own), settled Q/I angle of the differential step | at most 5 deg | 15.22 deg, slow_hot | 6.56 deg, slow_hot | unmet, pending |
 | cm_loop_peak (own), common-mode loop gain | at most 0.5 | 0.511, slow_cold | 0.44, slow_cold | unmet, pending |
 | tia_cm_phase_margin (own) | at least 45 deg | 39.4 deg, fast_cold | 53.9 deg, fast_cold | unmet, pending |
