@@ -44,9 +44,8 @@ signoff:
 	@grep -v '^#' signoff/pending | grep .
 
 # Every bench at typical, two at a time, longest first, each bench's output kept together
-# signoff sim exits with 1 on a missed row, which the pending rows give today, so -k runs
-# every bench before make reports the failure. The receiver benches simulate the extracted
-# core, so the layout comes first.
+# signoff sim exits with 1 on a missed row, so -k runs every bench before make reports a
+# failure. The receiver benches simulate the extracted core, so the layout comes first.
 BENCHES = rx_closed rx_step rx_open lo_chain units tia_ac vgate_loop cm_loop
 JOBS ?= 2
 

@@ -99,7 +99,7 @@ signed off. `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 | Command | What it does |
 |---|---|
-| `make setup typical` | installs the Python packages, draws the RF core as `make layout` does, then runs every bench of signoff/cobafer.toml at the typical corner, two at a time, and prints their figures. It ends in an error while a row misses at typical (signoff/pending) |
+| `make setup typical` | installs the Python packages, draws the RF core as `make layout` does, then runs every bench of signoff/cobafer.toml at the typical corner, two at a time, and prints their figures |
 | `make layout` | draws the RF core (build/layout/rf_core.gds) and writes its capacitance netlist (build/layout/rf_core.spice) |
 | `make test` | the measurement tests, the model build, `make layout` and `signoff run` on every configuration in signoff/ (this is what CI runs) |
 
