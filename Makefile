@@ -1,7 +1,7 @@
 # Cobafer build and checks
 
 PYTHON ?= python3
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MODEL_SOURCES = model/cobafer_complex.sv model/cobafer_rx.sv
 
