@@ -118,9 +118,13 @@ by two inverters in the bias cell.
 The receiver is simulated whole, with the LO running and the RF core extracted, so every
 receiver bench is a long transient. The CI run of commit e2239d6 on all eight cores of this
 machine (a clean clone beside a copy of shared/, an empty HOME, `time bash .ci/run`) took 38
-minutes of wall time and 190 CPU-minutes (187.9 min user, 1.6 min sys). That is above the 160
-CPU-minutes that a two-core CI machine allows, and it stands on the pending list. The CPU
-time of each ngspice run, read from the process table every 10 s during that run:
+minutes of wall time and 190 CPU-minutes (187.9 min user, 1.6 min sys). The same run of
+commit d421f01, whose benches are those of e2239d6 and whose extracted netlist differs only
+in the order of its capacitors, took 22.2 minutes and 152.2 CPU-minutes (151.1 min user, 1.2
+min sys). Over the five such runs of commits e2239d6 to d421f01 on this machine the time read
+137 to 190 CPU-minutes, so the 160 CPU-minutes that a two-core CI machine allows are not held
+with any margin, and the time stands on the pending list. The CPU time of each ngspice run,
+read from the process table every 10 s during the run of e2239d6:
 
 | Bench | Simulated | CPU time a corner | Before the core was drawn |
 |---|---|---|---|
